@@ -1,0 +1,74 @@
+# cadrung
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+CONFIG := signoff/cadrung.toml
+CORNER ?= tt
+TEMP ?=
+SEED ?= 7
+SAMPLES ?= 30
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LOGIC_PORTS := CODE_9 CODE_8 CODE_7 CODE_6 CODE_5 CODE_4 CODE_3 CODE_2 CODE_1 CODE_0 PD CLK \
+	t_6 t_5 t_4 t_3 t_2 t_1 t_0 b_6 b_5 b_4 b_3 b_2 b_1 b_0 en_bias en_buf unclamp READY DVDD DVSS
+SIM_BENCHES := static function wakeup settling stability startup psrr spur active powerdown follower shifter
+
+# Corner temperatures, as the locked corners give them
+TEMP_tt := 27
+TEMP_ss := -40
+TEMP_ff := 85
+
+.PHONY: all netlists logic sim mc test check layout model datasheet clean
+
+all: netlists logic
+
+# Netlist the leaf schematics
+netlists: $(NETLISTS) spice/cadrung_ladder.spice
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@echo "netlist $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(@D) $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@grep -q "^\.subckt $* " $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
+
+spice/cadrung_ladder.spice: spice/gen_ladder.py
+	$(PYTHON) spice/gen_ladder.py $@
+
+# Synthesise the logic to kit cells
+logic: build/logic/cadrung_logic.spice
+
+build/logic/cadrung_logic.spice: rtl/cadrung_logic.sv flow/synth.tcl flow/verilog_to_spice.py
+	@mkdir -p $(@D)
+	@echo "synthesise cadrung_logic"
+	@OUT=$(@D) TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -c flow/synth.tcl
+	$(PYTHON) flow/verilog_to_spice.py $(@D)/cadrung_logic.v $(CELLS_SPICE) $@ --ports "$(LOGIC_PORTS)"
+
+# Run every bench at one corner
+sim: netlists logic
+	@if [ -z "$(TEMP_$(CORNER))" ]; then echo "make sim: unknown corner '$(CORNER)', use tt, ss or ff"; exit 2; fi
+	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+
+# Mismatch on the ladder, one fixed draw of samples
+mc: netlists logic
+	signoff sim $(CONFIG) static --corner tt --samples $(SAMPLES) --seed $(SEED)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists logic test
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+layout model datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+cadrung active supply current at code 512
+
+.param code=512
+.csparam code={code}
+.param t_release=1u
+.include benches/macro_fixture.spi
+.include benches/code_static.spi
+Vdvdd dvdd_source 0 {dvdd}
+Rdvdd dvdd_source DVDD 0.5
+Vavdd avdd_source 0 {vdd}
+Ravdd avdd_source AVDD 0.5
+
+.options reltol=1e-5
+.save v(VOUT) v(READY) i(Vavdd) i(Vdvdd) i(Vref)
+.tran 5n 27u
+
+.control
+run
+let lsb = vref / 1024
+
+* Average over four whole CLK periods from 10 us after READY
+meas tran t_ready when v(READY)=$&dvdd/2 rise=1
+let t_from = 250n * ceil((t_ready + 10u) / 250n)
+let t_to = t_from + 1u
+meas tran v_final avg v(VOUT) from=$&t_from to=$&t_to
+meas tran ready_end find v(READY) at=$&t_to
+meas tran i_avdd avg i(Vavdd) from=$&t_from to=$&t_to
+meas tran i_dvdd avg i(Vdvdd) from=$&t_from to=$&t_to
+meas tran i_vref avg i(Vref) from=$&t_from to=$&t_to
+
+let guard_error_lsb = (v_final - code * lsb) / lsb
+let iavdd_ua = -i_avdd * 1e6
+let idvdd_ua = -i_dvdd * 1e6
+let ivref_ua = -i_vref * 1e6
+print guard_error_lsb
+print idvdd_ua
+print ivref_ua
+if (ready_end lt dvdd / 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20)
+  echo "guard failed: READY, output level or AVDD current out of range"
+  quit 1
+end
+print iavdd_ua
+rusage totaltime
+.endc
+.end

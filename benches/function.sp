@@ -1,0 +1,115 @@
+cadrung codes written through the digital interface
+
+.param t_release=1u
+.include benches/macro_fixture.spi
+Vdvdd dvdd_source 0 {dvdd}
+Rdvdd dvdd_source DVDD 0.5
+Vavdd avdd_source 0 {vdd}
+Ravdd avdd_source AVDD 0.5
+
+* CODE pins from the vector file, 2 ns edges through 1 kOhm
+Acode [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] code_vectors
+.model code_vectors d_source(input_file="$ROOT/benches/function.vec")
+Abridge [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
++ [code9_source code8_source code7_source code6_source code5_source code4_source code3_source code2_source
++ code1_source code0_source] code_bridge
+.model code_bridge dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd / 2} t_rise=2n t_fall=2n)
+Rcode9 code9_source CODE_9 1k
+Rcode8 code8_source CODE_8 1k
+Rcode7 code7_source CODE_7 1k
+Rcode6 code6_source CODE_6 1k
+Rcode5 code5_source CODE_5 1k
+Rcode4 code4_source CODE_4 1k
+Rcode3 code3_source CODE_3 1k
+Rcode2 code2_source CODE_2 1k
+Rcode1 code1_source CODE_1 1k
+Rcode0 code0_source CODE_0 1k
+
+.options reltol=1e-5
+.save v(VOUT) v(READY) i(Vavdd)
++ v(xdut.xcore.br_6) v(xdut.xcore.br_5) v(xdut.xcore.br_4) v(xdut.xcore.br_3) v(xdut.xcore.br_2)
++ v(xdut.xcore.br_1) v(xdut.xcore.br_0) v(xdut.xcore.sr_6) v(xdut.xcore.sr_5) v(xdut.xcore.sr_4)
++ v(xdut.xcore.sr_3) v(xdut.xcore.sr_2) v(xdut.xcore.sr_1) v(xdut.xcore.sr_0)
+.tran 5n 70u
+
+.control
+run
+let lsb = vref / 1024
+compose codes values 128 1023 512 511 256 768 640 597 307 783
+compose starts values 24u 29u 34u 39u 44u 49u 54u 59u 64u 69u
+let wrong_lines = 0
+let wrong_levels = 0
+let error_worst = 0
+
+* Settled level and gate lines in the last microsecond of each code
+let index = 0
+while index lt 10
+  let c = codes[index]
+  let t_a = starts[index]
+  let t_b = t_a + 1u
+  meas tran level avg v(VOUT) from=$&t_a to=$&t_b
+  meas tran ready_now find v(READY) at=$&t_b
+  meas tran r0 find v(xdut.xcore.br_0) at=$&t_b
+  meas tran r1 find v(xdut.xcore.br_1) at=$&t_b
+  meas tran r2 find v(xdut.xcore.br_2) at=$&t_b
+  meas tran r3 find v(xdut.xcore.br_3) at=$&t_b
+  meas tran r4 find v(xdut.xcore.br_4) at=$&t_b
+  meas tran r5 find v(xdut.xcore.br_5) at=$&t_b
+  meas tran r6 find v(xdut.xcore.br_6) at=$&t_b
+  meas tran s0 find v(xdut.xcore.sr_0) at=$&t_b
+  meas tran s1 find v(xdut.xcore.sr_1) at=$&t_b
+  meas tran s2 find v(xdut.xcore.sr_2) at=$&t_b
+  meas tran s3 find v(xdut.xcore.sr_3) at=$&t_b
+  meas tran s4 find v(xdut.xcore.sr_4) at=$&t_b
+  meas tran s5 find v(xdut.xcore.sr_5) at=$&t_b
+  meas tran s6 find v(xdut.xcore.sr_6) at=$&t_b
+
+  * Compare each ladder gate line with its CODE bit
+  let half = vdd / 2
+  let legs = floor(c / 128)
+  let wrong_lines = wrong_lines + abs((r0 gt half) - (floor(c) - 2 * floor(c / 2)))
+  let wrong_lines = wrong_lines + abs((r1 gt half) - (floor(c / 2) - 2 * floor(c / 4)))
+  let wrong_lines = wrong_lines + abs((r2 gt half) - (floor(c / 4) - 2 * floor(c / 8)))
+  let wrong_lines = wrong_lines + abs((r3 gt half) - (floor(c / 8) - 2 * floor(c / 16)))
+  let wrong_lines = wrong_lines + abs((r4 gt half) - (floor(c / 16) - 2 * floor(c / 32)))
+  let wrong_lines = wrong_lines + abs((r5 gt half) - (floor(c / 32) - 2 * floor(c / 64)))
+  let wrong_lines = wrong_lines + abs((r6 gt half) - (floor(c / 64) - 2 * floor(c / 128)))
+  let wrong_lines = wrong_lines + abs((s0 gt half) - (legs gt 0)) + abs((s1 gt half) - (legs gt 1))
+  let wrong_lines = wrong_lines + abs((s2 gt half) - (legs gt 2)) + abs((s3 gt half) - (legs gt 3))
+  let wrong_lines = wrong_lines + abs((s4 gt half) - (legs gt 4)) + abs((s5 gt half) - (legs gt 5))
+  let wrong_lines = wrong_lines + abs((s6 gt half) - (legs gt 6))
+  let wrong_levels = wrong_levels + (abs(level - c * lsb) gt 8 * lsb) + (ready_now lt dvdd / 2)
+
+  * Distance from the line through the levels of 128 and 1023
+  if index eq 0
+    let level_first = level
+  end
+  if index eq 1
+    let level_last = level
+  end
+  if index gt 1
+    let step = (level_last - level_first) / 895
+    let error_lsb_code = (level - level_first - (c - 128) * step) / step
+    print error_lsb_code
+    if abs(error_lsb_code) gt error_worst
+      let error_worst = abs(error_lsb_code)
+    end
+  end
+  let index = index + 1
+end
+
+* Guard the state
+meas tran i_avdd avg i(Vavdd) from=68u to=70u
+let iavdd_ua = -i_avdd * 1e6
+print wrong_lines
+print wrong_levels
+print iavdd_ua
+if (wrong_lines gt 0) or (wrong_levels gt 0) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
+  echo "guard failed: a gate line, READY, an output level or the AVDD current is wrong"
+  quit 1
+end
+let error_lsb = error_worst
+print error_lsb
+rusage totaltime
+.endc
+.end

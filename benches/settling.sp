@@ -1,0 +1,81 @@
+cadrung full-scale step settling, both directions
+
+.param t_release=1u
+.param t_up=25u
+.param t_down=35u
+.csparam t_up={t_up}
+.csparam t_down={t_down}
+.include benches/macro_fixture.spi
+Vdvdd dvdd_source 0 {dvdd}
+Rdvdd dvdd_source DVDD 0.5
+Vavdd avdd_source 0 {vdd}
+Ravdd avdd_source AVDD 0.5
+
+* Every CODE pin steps together, code 0 to 1023 and back
+Vcode code_source 0 PWL(0 0 {t_up} 0 {t_up + 2n} {dvdd} {t_down} {dvdd} {t_down + 2n} 0)
+Rcode9 code_source CODE_9 1k
+Rcode8 code_source CODE_8 1k
+Rcode7 code_source CODE_7 1k
+Rcode6 code_source CODE_6 1k
+Rcode5 code_source CODE_5 1k
+Rcode4 code_source CODE_4 1k
+Rcode3 code_source CODE_3 1k
+Rcode2 code_source CODE_2 1k
+Rcode1 code_source CODE_1 1k
+Rcode0 code_source CODE_0 1k
+
+.options reltol=1e-5
+.save v(VOUT) v(READY) i(Vavdd)
+.tran 2n 45u
+
+.control
+run
+let lsb = vref / 1024
+
+* Settled levels at the end of each step
+let t_a = t_down - 2u
+meas tran v_high avg v(VOUT) from=$&t_a to=$&t_down
+meas tran v_low avg v(VOUT) from=43u to=45u
+meas tran ready_end find v(READY) at=45u
+meas tran i_avdd avg i(Vavdd) from=$&t_a to=$&t_down
+
+let guard_error_lsb = (v_high - 1023 * lsb) / lsb
+let iavdd_ua = -i_avdd * 1e6
+print guard_error_lsb
+print iavdd_ua
+if (ready_end lt dvdd / 2) or (abs(guard_error_lsb) gt 8) or (abs(v_low / lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
+  echo "guard failed: READY, output level or AVDD current out of range"
+  quit 1
+end
+
+* Last exit from the 0.5 LSB band after each step
+let band_high = v_high - lsb / 2
+let band_over = v_high + lsb / 2
+let band_low = v_low + lsb / 2
+let band_under = v_low - lsb / 2
+let t_rise_in = 0
+let t_rise_over = 0
+let t_fall_in = 0
+let t_fall_under = 0
+meas tran t_rise_in when v(VOUT)=$&band_high cross=last from=$&t_up to=$&t_down
+meas tran t_rise_over when v(VOUT)=$&band_over cross=last from=$&t_up to=$&t_down
+meas tran t_fall_in when v(VOUT)=$&band_low cross=last from=$&t_down to=45u
+meas tran t_fall_under when v(VOUT)=$&band_under cross=last from=$&t_down to=45u
+let rise_us = (t_rise_in - t_up) * 1e6
+if t_rise_over gt t_rise_in
+  let rise_us = (t_rise_over - t_up) * 1e6
+end
+let fall_us = (t_fall_in - t_down) * 1e6
+if t_fall_under gt t_fall_in
+  let fall_us = (t_fall_under - t_down) * 1e6
+end
+print rise_us
+print fall_us
+let settle_us = rise_us
+if fall_us gt rise_us
+  let settle_us = fall_us
+end
+print settle_us
+rusage totaltime
+.endc
+.end

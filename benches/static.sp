@@ -1,0 +1,54 @@
+cadrung static transfer, every code
+
+.include benches/core_fixture.spi
+Vavdd AVDD 0 {vdd}
+Vsense VOUT VFB 0
+
+* Leg inputs decoded from the swept code
+Vcode code 0 0
+.func bit(value, index) {floor(value / 2**index + 1e-6) - 2 * floor(value / 2**(index + 1) + 1e-6)}
+.func leg(value, index) {floor(value / 128 + 1e-6) > index ? 1 : 0}
+Bt6 t6_source 0 v={dvdd * leg(v(code), 6)}
+Bt5 t5_source 0 v={dvdd * leg(v(code), 5)}
+Bt4 t4_source 0 v={dvdd * leg(v(code), 4)}
+Bt3 t3_source 0 v={dvdd * leg(v(code), 3)}
+Bt2 t2_source 0 v={dvdd * leg(v(code), 2)}
+Bt1 t1_source 0 v={dvdd * leg(v(code), 1)}
+Bt0 t0_source 0 v={dvdd * leg(v(code), 0)}
+Bb6 b6_source 0 v={dvdd * bit(v(code), 6)}
+Bb5 b5_source 0 v={dvdd * bit(v(code), 5)}
+Bb4 b4_source 0 v={dvdd * bit(v(code), 4)}
+Bb3 b3_source 0 v={dvdd * bit(v(code), 3)}
+Bb2 b2_source 0 v={dvdd * bit(v(code), 2)}
+Bb1 b1_source 0 v={dvdd * bit(v(code), 1)}
+Bb0 b0_source 0 v={dvdd * bit(v(code), 0)}
+Rt6 t6_source t_6 1k
+Rt5 t5_source t_5 1k
+Rt4 t4_source t_4 1k
+Rt3 t3_source t_3 1k
+Rt2 t2_source t_2 1k
+Rt1 t1_source t_1 1k
+Rt0 t0_source t_0 1k
+Rb6 b6_source b_6 1k
+Rb5 b5_source b_5 1k
+Rb4 b4_source b_4 1k
+Rb3 b3_source b_3 1k
+Rb2 b2_source b_2 1k
+Rb1 b1_source b_1 1k
+Rb0 b0_source b_0 1k
+
+.options reltol=1e-6
+.control
+dc Vcode 0 1023 1
+let lsb = vref / 1024
+let guard_error_lsb = (v(VOUT)[512] - 512 * lsb) / lsb
+let iavdd_ua = -i(Vavdd)[512] * 1e6
+print guard_error_lsb iavdd_ua
+if (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
+  echo "guard failed: output level or AVDD current out of range at code 512"
+  quit 1
+end
+wrdata static.txt v(VOUT)
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,61 @@
+cadrung wake-up with PD released as AVDD reaches 3.0 V
+
+.param code=1023
+.csparam code={code}
+.param t_release=10u
+.csparam t_release={t_release}
+.include benches/macro_fixture.spi
+.include benches/code_static.spi
+Vdvdd dvdd_source 0 {dvdd}
+Rdvdd dvdd_source DVDD 0.5
+* AVDD rises at 0.3 V/us and PD falls as it passes 3.0 V
+* The ON line then has had no time of its own to charge through its filter.
+Vavdd avdd_source 0 PWL(0 0 {vdd / 0.3e6} {vdd})
+Ravdd avdd_source AVDD 0.5
+
+.options reltol=1e-5
+.save v(VOUT) v(READY) i(Vavdd)
+.tran 5n 36u
+
+.control
+run
+let lsb = vref / 1024
+let ideal = code * lsb
+
+* Locate READY and the settled level
+meas tran t_ready when v(READY)=$&dvdd/2 rise=1
+let t_from = t_ready + 10u
+let t_to = t_ready + 12u
+meas tran v_final avg v(VOUT) from=$&t_from to=$&t_to
+meas tran ready_end find v(READY) at=$&t_to
+meas tran i_avdd avg i(Vavdd) from=$&t_from to=$&t_to
+let t_clamped = t_release + 9u
+meas tran clamp_peak max v(VOUT) from=$&t_release to=$&t_clamped
+
+* Guard the state
+let guard_error_lsb = (v_final - ideal) / lsb
+let iavdd_ua = -i_avdd * 1e6
+let clamp_mv = clamp_peak * 1000
+print guard_error_lsb iavdd_ua clamp_mv
+let guard = (ready_end gt dvdd / 2) and (abs(guard_error_lsb) lt 8) and (iavdd_ua gt 20) and (iavdd_ua lt 150)
+
+* Time the last exit from the 1 LSB band
+let upper = v_final + lsb
+let lower = v_final - lsb
+let t_upper = 0
+let t_lower = 0
+meas tran t_upper when v(VOUT)=$&upper cross=last
+meas tran t_lower when v(VOUT)=$&lower cross=last
+let t_settled = t_upper
+if t_lower gt t_upper
+  let t_settled = t_lower
+end
+let wakeup_us = (t_settled - t_release - 1n) * 1e6
+if guard
+  print wakeup_us
+else
+  echo "guard failed: READY, output level or AVDD current out of range"
+end
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,1 @@
+"""cadrung linearity arithmetic and models."""

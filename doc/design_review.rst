@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reading and arithmetic against the specification, the locked
+limits and the kit's models. A second reading of the plan added the last two cases below. Each row gives the
+failing case, its severity, the fix carried into the design, and the run that covers it.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss and -40 C the input pair's tail is nearly out of saturation at 1.2 V in, and at ff and 85 C the
+       output NMOS is nearly in triode at 0.15 V out. 60 dB of loop gain at the range ends bows the transfer by
+       0.7 LSB after the end-point fit.
+     - serious
+     - The buffer is specified by its follower error, gain and common-mode terms together, within 0.1 LSB of its
+       own end-point line over 0.15 to 1.2 V at every corner.
+     - ``follower`` bench (row ``follower_error``), ``inl`` row
+   * - Every held-on ladder gate follows AVDD. Through 25 kOhm at LOUT their gate charge alone gives about
+       -44 dB at 100 kHz, which leaves the psrr row less than 1 dB of margin.
+     - serious
+     - Held-on FETs sit at the cell end away from LOUT and the binary nodes, and the ON line is fed from AVDD
+       through ``cadrung_hold``, a kit resistor and MIM low-pass at 15 kHz.
+     - ``psrr`` row
+   * - A start-up bench that ramps AVDD from 0 V starts the bias without its start-up branch, so the row
+       would pass with the branch cut.
+     - serious
+     - The ``startup`` bench holds AVDD steady, takes the bias from its power-down state and raises EN with a
+       real edge. The ramp from 0 V is printed beside it.
+     - ``bias_startup`` row and the fault ``bias_startup_open``
+   * - The spur, active and psrr figures never look at VOUT. With a bad operating point the clamp holds VOUT at
+       AVSS and all three pass with the DAC asleep.
+     - serious
+     - Transient benches start in power-down and run the whole wake-up. Every figure rests on guards (READY
+       high, VOUT within 8 LSB of the code's ideal level, AVDD current of the bias and buffer within 20 to
+       150 uA) that void the run. Operating-point benches refuse ngspice's transient fallback.
+     - guards in every bench, ``cadrung.benchpost``
+   * - With AVDD up and DVDD at 0 V the shifters' pull-downs are all off, so the legs, clamp and enables take
+       random states while PD is high.
+     - serious
+     - ``cadrung_pdshifter`` falls to power-down whenever DVDD is absent, with no current in power-down, and its
+       PD_AV parks every shifter. PD must stay high until both supplies are in range.
+     - pdshifter ramp run (block level). The sequencing bench at ss and ff is not built yet and is listed in
+       signoff/pending.
+   * - No run reaches the shifter's hardest flip (fs, -40 C, DVDD 1.62 V, AVDD 3.6 V), where a stuck segment is
+       a 128 LSB error.
+     - serious
+     - A shifter block bench loaded by its driver, both edges, with the delay held to 20 ns.
+     - ``shifter`` bench (row ``shifter_delay``), run at fs and -40 C outside CI
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 34 26
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - At the buffer enable the second stage can lift VOUT against a weak clamp.
+     - The clamp is an nfet_g5v0d10v5 of W = 20 um, under 10 mV at the output stage's current.
+     - ``wakeup`` prints ``clamp_mv`` before release
+   * - The clock gate draws current with CLK running in power-down.
+     - Budgeted, and measured with CLK running.
+     - ``pd_current`` row
+   * - A DC sweep can accept a transient-fallback point.
+     - The fallback voids an operating-point run.
+     - ``static`` bench post step
+   * - A wake-up measure can fail on an overdamped edge or take a short final value.
+     - The final value is taken 10 us after READY, and the last exit from the band is timed from both sides.
+     - ``wakeup`` bench
+   * - PD released while CLK is stopped waits for the first edge.
+     - The sequence counts from the first CLK edge after release.
+     - datasheet
+   * - A negative buffer offset can saturate the buffer while clamped.
+     - A few mismatch samples of the wake-up, once, outside CI.
+     - not run yet, listed in signoff/pending
+   * - The default reltol of 1e-3 is the size of the spur limit.
+     - Transient benches run at reltol 1e-5.
+     - every transient bench
+   * - Slew falls at ss with the bias current.
+     - The tail is sized for 2 V/us at ss.
+     - ``settling`` row
+   * - The model covers codes 0 to 127, where the output stage leaves saturation.
+     - The model will take the buffer's low-end transfer from a block sweep.
+     - not built yet
+   * - Reference current peaks near code 469, not at midscale.
+     - 0.09 LSB is budgeted for the 10 Ohm source.
+     - ``inl`` row
+   * - Bus resistance is not simulated by a capacitance-only extraction.
+     - VREF and AVSS buses are sized by hand below 2 Ohm.
+     - not drawn yet
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every code that the function bench wrote had its lower seven bits all 0 or all 1, so b[6:0] wired in
+       reverse between the logic and the core passed every row while code 513 gave the level of 576.
+     - serious
+     - The function bench also writes 597, 307 and 783, and voids the run unless every ladder gate line
+       (BR and SR) matches its CODE bit in every window.
+     - ``function`` and ``function_tt`` rows
+   * - The ON line can still be charging when PD is released just after AVDD comes up, so the held-on FETs
+       are starved at code 1023.
+     - serious
+     - A PMOS in ``cadrung_hold`` bypasses the filter resistor while PD_AVB is low, so ON follows AVDD in
+       power-down.
+     - ``wakeup_ramp`` bench
