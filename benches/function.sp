@@ -30,13 +30,13 @@ Rcode0 code0_source CODE_0 1k
 + v(xdut.xcore.br_6) v(xdut.xcore.br_5) v(xdut.xcore.br_4) v(xdut.xcore.br_3) v(xdut.xcore.br_2)
 + v(xdut.xcore.br_1) v(xdut.xcore.br_0) v(xdut.xcore.sr_6) v(xdut.xcore.sr_5) v(xdut.xcore.sr_4)
 + v(xdut.xcore.sr_3) v(xdut.xcore.sr_2) v(xdut.xcore.sr_1) v(xdut.xcore.sr_0)
-.tran 5n 70u
+.tran 5n 55u
 
 .control
 run
 let lsb = vref / 1024
 compose codes values 128 1023 512 511 256 768 640 597 307 783
-compose starts values 24u 29u 34u 39u 44u 49u 54u 59u 64u 69u
+compose starts values 18u 22u 26u 30u 34u 38u 42u 46u 50u 54u
 let wrong_lines = 0
 let wrong_levels = 0
 let error_worst = 0
@@ -99,7 +99,7 @@ while index lt 10
 end
 
 * Guard the state
-meas tran i_avdd avg i(Vavdd) from=68u to=70u
+meas tran i_avdd avg i(Vavdd) from=53u to=55u
 let iavdd_ua = -i_avdd * 1e6
 print wrong_lines
 print wrong_levels

@@ -96,6 +96,7 @@ end
 print delay_ns
 print edge_ns
 print iavdd_static_na
+rusage totaltime
 .endc
 
 .end

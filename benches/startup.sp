@@ -59,13 +59,10 @@ if (t_current lt 0) or (i_final lt 1u)
   let start_us = span*1e6
 end
 
-* Count a current already above 1 uA before AVDD reaches 90 % as zero.
-let ramp_start_us = (t_ramp_current - t_ramp)*1e6
+* Time the ramped bias from 0 V on every node, at the ramp's start
+let ramp_start_us = t_ramp_current*1e6
 if (t_ramp_current lt 0) or (i_ramp_final lt 1u)
   let ramp_start_us = span*1e6
-end
-if ramp_start_us lt 0
-  let ramp_start_us = 0
 end
 
 * Print figures
@@ -77,5 +74,6 @@ print ramp_start_us
 print ibias_ua
 print ioff_na
 print iavdd_ua
+rusage totaltime
 .endc
 .end

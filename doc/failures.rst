@@ -3,3 +3,49 @@ Design failures
 
 Each note gives a failure met while the design was brought up, its cause and its fix.
 
+Bias pair gate left floating
+----------------------------
+
+With EN low, the gate line of the bias's NMOS pair had no path to either rail and drifted up with leakage, so
+the pair conducted a little and the bias did not sit in a defined power-down state. A small NMOS now holds the
+pair gate at AVSS while EN is low, beside the clamps on PBIAS and NBIAS.
+
+Shifter stuck at its hardest flip
+---------------------------------
+
+At the fs corner, -40 C, DVDD of 1.62 V and AVDD of 3.6 V, the pull-down of the level shifter could not
+overcome the cross-coupled PMOS load, so the latch kept its old state. The latch load was made weak and long,
+and the pull-downs were widened until they win by about three to one at that corner. The ``shifter`` bench
+holds the delay into the driver, and the case was run once at fs and -40 C outside CI.
+
+Latch leaning with DVDD absent
+------------------------------
+
+With AVDD up and DVDD at 0 V, the first cut of ``cadrung_pdshifter`` settled into whichever state its latch
+leaned to, so a bare AVDD ramp could leave the macro awake with random legs. A weak AVDD-side pull-up, weaker
+than the latch load and drawing under 0.5 uA while active, now takes it to power-down whenever DVDD is absent,
+and an extra NMOS clears the opposite node once the pull-up has raised it.
+
+PD release on a clock edge
+--------------------------
+
+In the first transient runs the PD release and a CLK edge fell at the same instant. The two synchronising
+flip-flops then saw data and clock change together, and the simulated count depended on the time step. A real
+release is asynchronous to CLK, so the benches now start the clock 60 ns late, and no edge coincides with the
+release at 1 us.
+
+Function bench blind to swapped binary bits
+-------------------------------------------
+
+The written codes 128, 1023, 512, 511, 256, 768 and 640 all have their lower seven bits equal, so a reversed
+b[6:0] between the logic and the core would have passed every row. The ``function`` bench now also writes 597,
+307 and 783, which give every binary bit its own pattern, and voids the run unless every BR and SR line at the
+core matches its CODE bit.
+
+ON line still charging at PD release
+------------------------------------
+
+The held-on gates are fed through the ON filter, whose time constant is about 11 us. With AVDD ramped
+in 10 us and PD released at once, ON was still far below AVDD at READY, and the held-on FETs were nearly off
+at ss and -40 C. A PMOS in ``cadrung_hold`` now bypasses the filter resistor while PD_AV is high, so ON follows
+AVDD in power-down. The ``wakeup_ramp`` bench releases PD as AVDD reaches 3.0 V.
