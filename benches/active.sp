@@ -40,6 +40,6 @@ if (ready_end lt dvdd / 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20)
   quit 1
 end
 print iavdd_ua
-rusage totaltime
+rusage time
 .endc
 .end

@@ -64,7 +64,7 @@ let offset_mv = error[middle] * 1e3
 print error_lsb
 print offset_mv
 print iavdd_ua
-rusage totaltime
+rusage time
 .endc
 
 .end

@@ -110,6 +110,6 @@ if (wrong_lines gt 0) or (wrong_levels gt 0) or (iavdd_ua lt 20) or (iavdd_ua gt
 end
 let error_lsb = error_worst
 print error_lsb
-rusage totaltime
+rusage time
 .endc
 .end

@@ -38,6 +38,6 @@ print iavdd_ua
 print idvdd_ua
 print ivref_ua
 print itotal_ua
-rusage totaltime
+rusage time
 .endc
 .end

@@ -20,6 +20,6 @@ end
 ac lin 1 100k 100k
 let psrr_db = -db(v(VOUT))
 print psrr_db
-rusage totaltime
+rusage time
 .endc
 .end

@@ -76,6 +76,6 @@ if fall_us gt rise_us
   let settle_us = fall_us
 end
 print settle_us
-rusage totaltime
+rusage time
 .endc
 .end

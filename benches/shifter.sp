@@ -96,7 +96,7 @@ end
 print delay_ns
 print edge_ns
 print iavdd_static_na
-rusage totaltime
+rusage time
 .endc
 
 .end

@@ -47,6 +47,6 @@ if spur_low gt spur_high
   let spur_lsb = spur_low
 end
 print spur_lsb
-rusage totaltime
+rusage time
 .endc
 .end

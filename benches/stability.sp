@@ -39,6 +39,6 @@ foreach level 128 512 1023
 end
 let pm_deg = pm_worst
 print pm_deg
-rusage totaltime
+rusage time
 .endc
 .end

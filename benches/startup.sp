@@ -74,6 +74,6 @@ print ramp_start_us
 print ibias_ua
 print ioff_na
 print iavdd_ua
-rusage totaltime
+rusage time
 .endc
 .end

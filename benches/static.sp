@@ -49,6 +49,6 @@ if (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
   quit 1
 end
 wrdata static.txt v(VOUT)
-rusage totaltime
+rusage time
 .endc
 .end

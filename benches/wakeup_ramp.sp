@@ -56,6 +56,6 @@ if guard
 else
   echo "guard failed: READY, output level or AVDD current out of range"
 end
-rusage totaltime
+rusage time
 .endc
 .end
