@@ -15,9 +15,9 @@ Ren_buf enable_source en_buf 1k
 Runclamp enable_source unclamp 1k
 
 * Corner values for the control section
-.csparam vdd={vdd}
-.csparam dvdd={dvdd}
-.csparam vref={vref}
+.csparam avdd_level={vdd}
+.csparam dvdd_level={dvdd}
+.csparam vref_level={vref}
 
 * Device and its load
 Xdut AVDD AVSS DVDD VREF VOUT VFB PD t_6 t_5 t_4 t_3 t_2 t_1 t_0 b_6 b_5 b_4 b_3 b_2 b_1 b_0

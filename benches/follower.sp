@@ -23,14 +23,14 @@ Xbuffer inp out out enable pbias nbias avdd_buffer 0 cadrung_buffer
 Cload out 0 5p
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
-.csparam vref={vref}
+.csparam vref_level={vref}
 
 .control
 echo follower: sweeping the input from 0.15 to 1.2 V
 dc Vinput 0.15 1.2 0.01
 
 * check the guard at 0.15, 0.6 and 1.2 V
-let lsb = vref / 1024
+let lsb = vref_level / 1024
 let level = v(source)
 let error = v(out) - level
 let last = length(error) - 1

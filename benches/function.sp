@@ -34,7 +34,7 @@ Rcode0 code0_source CODE_0 1k
 
 .control
 run
-let lsb = vref / 1024
+let lsb = vref_level / 1024
 compose codes values 128 1023 512 511 256 768 640 597 307 783
 compose starts values 18u 22u 26u 30u 34u 38u 42u 46u 50u 54u
 let wrong_lines = 0
@@ -47,25 +47,26 @@ while index lt 10
   let c = codes[index]
   let t_a = starts[index]
   let t_b = t_a + 1u
+  let t_probe = t_b - 10n
   meas tran level avg v(VOUT) from=$&t_a to=$&t_b
-  meas tran ready_now find v(READY) at=$&t_b
-  meas tran r0 find v(xdut.xcore.br_0) at=$&t_b
-  meas tran r1 find v(xdut.xcore.br_1) at=$&t_b
-  meas tran r2 find v(xdut.xcore.br_2) at=$&t_b
-  meas tran r3 find v(xdut.xcore.br_3) at=$&t_b
-  meas tran r4 find v(xdut.xcore.br_4) at=$&t_b
-  meas tran r5 find v(xdut.xcore.br_5) at=$&t_b
-  meas tran r6 find v(xdut.xcore.br_6) at=$&t_b
-  meas tran s0 find v(xdut.xcore.sr_0) at=$&t_b
-  meas tran s1 find v(xdut.xcore.sr_1) at=$&t_b
-  meas tran s2 find v(xdut.xcore.sr_2) at=$&t_b
-  meas tran s3 find v(xdut.xcore.sr_3) at=$&t_b
-  meas tran s4 find v(xdut.xcore.sr_4) at=$&t_b
-  meas tran s5 find v(xdut.xcore.sr_5) at=$&t_b
-  meas tran s6 find v(xdut.xcore.sr_6) at=$&t_b
+  meas tran ready_now find v(READY) at=$&t_probe
+  meas tran r0 find v(xdut.xcore.br_0) at=$&t_probe
+  meas tran r1 find v(xdut.xcore.br_1) at=$&t_probe
+  meas tran r2 find v(xdut.xcore.br_2) at=$&t_probe
+  meas tran r3 find v(xdut.xcore.br_3) at=$&t_probe
+  meas tran r4 find v(xdut.xcore.br_4) at=$&t_probe
+  meas tran r5 find v(xdut.xcore.br_5) at=$&t_probe
+  meas tran r6 find v(xdut.xcore.br_6) at=$&t_probe
+  meas tran s0 find v(xdut.xcore.sr_0) at=$&t_probe
+  meas tran s1 find v(xdut.xcore.sr_1) at=$&t_probe
+  meas tran s2 find v(xdut.xcore.sr_2) at=$&t_probe
+  meas tran s3 find v(xdut.xcore.sr_3) at=$&t_probe
+  meas tran s4 find v(xdut.xcore.sr_4) at=$&t_probe
+  meas tran s5 find v(xdut.xcore.sr_5) at=$&t_probe
+  meas tran s6 find v(xdut.xcore.sr_6) at=$&t_probe
 
   * Compare each ladder gate line with its CODE bit
-  let half = vdd / 2
+  let half = avdd_level / 2
   let legs = floor(c / 128)
   let wrong_lines = wrong_lines + abs((r0 gt half) - (floor(c) - 2 * floor(c / 2)))
   let wrong_lines = wrong_lines + abs((r1 gt half) - (floor(c / 2) - 2 * floor(c / 4)))
@@ -78,7 +79,7 @@ while index lt 10
   let wrong_lines = wrong_lines + abs((s2 gt half) - (legs gt 2)) + abs((s3 gt half) - (legs gt 3))
   let wrong_lines = wrong_lines + abs((s4 gt half) - (legs gt 4)) + abs((s5 gt half) - (legs gt 5))
   let wrong_lines = wrong_lines + abs((s6 gt half) - (legs gt 6))
-  let wrong_levels = wrong_levels + (abs(level - c * lsb) gt 8 * lsb) + (ready_now lt dvdd / 2)
+  let wrong_levels = wrong_levels + (abs(level - c * lsb) gt 8 * lsb) + (ready_now lt dvdd_level / 2)
 
   * Distance from the line through the levels of 128 and 1023
   if index eq 0

@@ -16,9 +16,9 @@ Vpd pd_source 0 PWL(0 {dvdd} {t_release} {dvdd} {t_release + 2n} 0)
 Rpd pd_source PD 1k
 
 * Corner values for the control section
-.csparam vdd={vdd}
-.csparam dvdd={dvdd}
-.csparam vref={vref}
+.csparam avdd_level={vdd}
+.csparam dvdd_level={dvdd}
+.csparam vref_level={vref}
 
 * Device and its loads
 Xdut AVDD AVSS DVDD DVSS VREF VOUT CODE_9 CODE_8 CODE_7 CODE_6 CODE_5 CODE_4 CODE_3 CODE_2 CODE_1 CODE_0

@@ -26,7 +26,7 @@ meas tran i_vref avg i(Vref) from=8u to=10u
 * Guard the power-down state
 let vout_mv = v_out * 1000
 print vout_mv
-if (ready_end gt dvdd / 2) or (abs(vout_mv) gt 10)
+if (ready_end gt dvdd_level / 2) or (abs(vout_mv) gt 10)
   echo "guard failed: READY high or the output not clamped"
   quit 1
 end

@@ -9,7 +9,7 @@ Vsense VOUT VFB 0
 
 .control
 op
-let lsb = vref / 1024
+let lsb = vref_level / 1024
 let iavdd_ua = -i(Vavdd) * 1e6
 let guard_error_lsb = (v(VOUT) - code * lsb) / lsb
 print guard_error_lsb iavdd_ua

@@ -30,7 +30,7 @@ Rcode0 code_source CODE_0 1k
 
 .control
 run
-let lsb = vref / 1024
+let lsb = vref_level / 1024
 
 * Settled levels at the end of each step
 let t_a = t_down - 2u
@@ -43,7 +43,7 @@ let guard_error_lsb = (v_high - 1023 * lsb) / lsb
 let iavdd_ua = -i_avdd * 1e6
 print guard_error_lsb
 print iavdd_ua
-if (ready_end lt dvdd / 2) or (abs(guard_error_lsb) gt 8) or (abs(v_low / lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
+if (ready_end lt dvdd_level / 2) or (abs(guard_error_lsb) gt 8) or (abs(v_low / lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
   echo "guard failed: READY, output level or AVDD current out of range"
   quit 1
 end

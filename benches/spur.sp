@@ -18,10 +18,10 @@ Ravdd avdd_source AVDD 0.5
 
 .control
 run
-let lsb = vref / 1024
+let lsb = vref_level / 1024
 
 * Four ripple periods from 10 us after READY
-meas tran t_ready when v(READY)=$&dvdd/2 rise=1
+meas tran t_ready when v(READY)=$&dvdd_level/2 rise=1
 let t_from = t_ready + 10u
 let t_to = t_from + 4u
 meas tran v_mean avg v(VOUT) from=$&t_from to=$&t_to
@@ -35,7 +35,7 @@ let guard_error_lsb = (v_mean - code * lsb) / lsb
 let iavdd_ua = -i_avdd * 1e6
 print guard_error_lsb
 print iavdd_ua
-if (ready_end lt dvdd / 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
+if (ready_end lt dvdd_level / 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
   echo "guard failed: READY, output level or AVDD current out of range"
   quit 1
 end

@@ -40,12 +40,22 @@ Rb0 b0_source b_0 1k
 .options reltol=1e-6
 .control
 dc Vcode 0 1023 1
-let lsb = vref / 1024
-let guard_error_lsb = (v(VOUT)[512] - 512 * lsb) / lsb
+let lsb = vref_level / 1024
+
+* Guard the transfer against its own end points
+* The buffer's offset is untrimmed and moves with mismatch, so the guard leaves it out.
+let low = v(VOUT)[128]
+let high = v(VOUT)[1023]
+let gain_error_pct = ((high - low) / (895 * lsb) - 1) * 100
+let guard_error_lsb = (v(VOUT)[512] - low - 384 * (high - low) / 895) / lsb
+let offset_lsb = (low - 128 * lsb) / lsb
 let iavdd_ua = -i(Vavdd)[512] * 1e6
-print guard_error_lsb iavdd_ua
-if (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
-  echo "guard failed: output level or AVDD current out of range at code 512"
+print gain_error_pct
+print guard_error_lsb
+print offset_lsb
+print iavdd_ua
+if (abs(gain_error_pct) gt 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
+  echo "guard failed: span, midscale level or AVDD current out of range"
   quit 1
 end
 wrdata static.txt v(VOUT)

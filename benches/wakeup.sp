@@ -17,11 +17,11 @@ Ravdd avdd_source AVDD 0.5
 
 .control
 run
-let lsb = vref / 1024
+let lsb = vref_level / 1024
 let ideal = code * lsb
 
 * Locate READY and the settled level
-meas tran t_ready when v(READY)=$&dvdd/2 rise=1
+meas tran t_ready when v(READY)=$&dvdd_level/2 rise=1
 let t_from = t_ready + 10u
 let t_to = t_ready + 12u
 meas tran v_final avg v(VOUT) from=$&t_from to=$&t_to
@@ -35,7 +35,7 @@ let guard_error_lsb = (v_final - ideal) / lsb
 let iavdd_ua = -i_avdd * 1e6
 let clamp_mv = clamp_peak * 1000
 print guard_error_lsb iavdd_ua clamp_mv
-let guard = (ready_end gt dvdd / 2) and (abs(guard_error_lsb) lt 8) and (iavdd_ua gt 20) and (iavdd_ua lt 150)
+let guard = (ready_end gt dvdd_level / 2) and (abs(guard_error_lsb) lt 8) and (iavdd_ua gt 20) and (iavdd_ua lt 150)
 
 * Time the last exit from the 1 LSB band
 let upper = v_final + lsb
