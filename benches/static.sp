@@ -1,4 +1,4 @@
-cadrung static transfer, every code
+cadrung static transfer
 
 .include benches/core_fixture.spi
 Vavdd AVDD 0 {vdd}
@@ -37,19 +37,22 @@ Rb2 b2_source b_2 1k
 Rb1 b1_source b_1 1k
 Rb0 b0_source b_0 1k
 
-.options reltol=1e-6
+* Every DC point starts from a cold operating point under the sign-off's HSPICE compatibility mode,
+* so allow enough iterations to converge without gmin stepping.
+.options reltol=1e-6 itl1=300
 .control
-dc Vcode 0 1023 1
+* Sweep the codes of the end-point fit
+dc Vcode 128 1023 1
 let lsb = vref_level / 1024
 
 * Guard the transfer against its own end points
 * The buffer's offset is untrimmed and moves with mismatch, so the guard leaves it out.
-let low = v(VOUT)[128]
-let high = v(VOUT)[1023]
+let low = v(VOUT)[0]
+let high = v(VOUT)[895]
 let gain_error_pct = ((high - low) / (895 * lsb) - 1) * 100
-let guard_error_lsb = (v(VOUT)[512] - low - 384 * (high - low) / 895) / lsb
+let guard_error_lsb = (v(VOUT)[384] - low - 384 * (high - low) / 895) / lsb
 let offset_lsb = (low - 128 * lsb) / lsb
-let iavdd_ua = -i(Vavdd)[512] * 1e6
+let iavdd_ua = -i(Vavdd)[384] * 1e6
 print gain_error_pct
 print guard_error_lsb
 print offset_lsb

@@ -40,7 +40,9 @@ Serious findings
      - serious
      - Transient benches start in power-down and run the whole wake-up. Every figure rests on guards (READY
        high, VOUT within 8 LSB of the code's ideal level, AVDD current of the bias and buffer within 20 to
-       150 uA) that void the run. Operating-point benches refuse ngspice's transient fallback.
+       150 uA) that void the run. Operating-point benches refuse ngspice's transient fallback. The static
+       bench, which also runs under mismatch, holds midscale within 8 LSB of its own end-point line and the
+       span within 2 %, so the untrimmed offset does not void a sample.
      - guards in every bench, ``cadrung.benchpost``
    * - With AVDD up and DVDD at 0 V the shifters' pull-downs are all off, so the legs, clamp and enables take
        random states while PD is high.

@@ -49,3 +49,25 @@ The held-on gates are fed through the ON filter, whose time constant is about 11
 in 10 us and PD released at once, ON was still far below AVDD at READY, and the held-on FETs were nearly off
 at ss and -40 C. A PMOS in ``cadrung_hold`` now bypasses the filter resistor while PD_AV is high, so ON follows
 AVDD in power-down. The ``wakeup_ramp`` bench releases PD as AVDD reaches 3.0 V.
+
+Static guard voiding mismatch samples
+-------------------------------------
+
+The first mismatch run of the static bench lost 2 of its 30 samples, because the guard compared VOUT at code 512
+with its ideal level and the untrimmed buffer offset moved that level by up to 11 LSB. The guard now holds the
+midscale level within 8 LSB of the line through codes 128 and 1023, and the span within 2 % of ideal. A DAC that
+is asleep, clamped or missing a segment still voids the run, and the offset is printed as ``offset_lsb``.
+
+Bench constants shadowed by node names
+--------------------------------------
+
+The benches passed the corner's reference to their control scripts as a constant named ``vref``, and ngspice
+took the node VREF of the same name instead, so the LSB followed the reference node through the run. The
+constants are now named ``vref_level``, ``dvdd_level`` and ``avdd_level``, apart from every node.
+
+Measure at the last time point
+------------------------------
+
+The function bench read the gate lines of its last code at the final time point of the transient, where the
+measure fell outside the simulated interval and voided the run. The lines are now read 10 ns before the end of
+each window.
