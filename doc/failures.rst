@@ -71,3 +71,11 @@ Measure at the last time point
 The function bench read the gate lines of its last code at the final time point of the transient, where the
 measure fell outside the simulated interval and voided the run. The lines are now read 10 ns before the end of
 each window.
+
+Charge kick at the buffer enable
+--------------------------------
+
+While the buffer was off, the drain node of its second-stage pull-up was parked at AVDD. At the enable, that node
+discharged through the enable switch into VOUT, which rose by 19 mV for a few nanoseconds against the clamp
+(``wakeup`` bench, tt). The node is now parked at AVSS, where the clamp holds VOUT, and the peak in a block run of
+the buffer and clamp at tt fell to 5.2 mV, against the 10 mV that the clamp is sized for.

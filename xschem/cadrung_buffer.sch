@@ -15,7 +15,8 @@ T {about 9 kOhm, puts the zero on the output pole} 600 -150 0 0 0.2 0.2 {}
 T {about 2 pF for 2 MHz, MIM stays linear over the whole output swing where a MOS cap would not} 800 -150 0 0 0.2 0.2 {}
 T {M40, M41: minimum inverter for ENB} -800 -260 0 0 0.2 0.2 {}
 T {M42 to M44: small parks, tail, stage1 and mirror to AVSS when off} -800 250 0 0 0.2 0.2 {}
-T {M45, M46: small parks, tail_supply and pullup to AVDD when off} -500 -260 0 0 0.2 0.2 {}
+T {M45: small park, tail_supply to AVDD when off} -500 -260 0 0 0.2 0.2 {}
+T {M46 parks pullup at AVSS, where the clamp holds OUT, so the enable puts no charge on OUT} -340 -120 0 0 0.2 0.2 {}
 T {wire load estimates} 1200 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 L=7 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -199,10 +200,10 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -200 0 0 {name=M45 L=0.5 W=1 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -340 -200 0 0 {name=M46 L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -340 -200 0 0 {name=M46 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {capa.sym} 1200 0 0 0 {name=C2 value=10f m=1}
 C {capa.sym} 1300 0 0 0 {name=C3 value=5f m=1}
 C {capa.sym} 1400 0 0 0 {name=C4 value=10f m=1}
@@ -399,10 +400,10 @@ C {lab_pin.sym} -480 -170 0 0 {name=l182 lab=tail_supply}
 C {lab_pin.sym} -480 -230 0 0 {name=l183 lab=AVDD}
 C {lab_pin.sym} -520 -200 0 0 {name=l184 lab=EN}
 C {lab_pin.sym} -480 -200 0 0 {name=l185 lab=AVDD}
-C {lab_pin.sym} -320 -170 0 0 {name=l186 lab=pullup}
-C {lab_pin.sym} -320 -230 0 0 {name=l187 lab=AVDD}
-C {lab_pin.sym} -360 -200 0 0 {name=l188 lab=EN}
-C {lab_pin.sym} -320 -200 0 0 {name=l189 lab=AVDD}
+C {lab_pin.sym} -320 -170 0 0 {name=l186 lab=AVSS}
+C {lab_pin.sym} -320 -230 0 0 {name=l187 lab=pullup}
+C {lab_pin.sym} -360 -200 0 0 {name=l188 lab=ENB}
+C {lab_pin.sym} -320 -200 0 0 {name=l189 lab=AVSS}
 C {lab_pin.sym} 1200 -30 0 0 {name=l190 lab=stage1}
 C {lab_pin.sym} 1200 30 0 0 {name=l191 lab=AVSS}
 C {lab_pin.sym} 1300 -30 0 0 {name=l192 lab=mirror}
