@@ -40,6 +40,9 @@ if (ready_end lt dvdd_level / 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 
   quit 1
 end
 print iavdd_ua
+
+* Report the CPU time against the budget
+echo "active: CPU budget 180 s"
 rusage time
 .endc
 .end

@@ -64,6 +64,9 @@ let offset_mv = error[middle] * 1e3
 print error_lsb
 print offset_mv
 print iavdd_ua
+
+* Report the CPU time against the budget
+echo "follower: CPU budget 60 s"
 rusage time
 .endc
 

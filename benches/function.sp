@@ -7,13 +7,19 @@ Rdvdd dvdd_source DVDD 0.5
 Vavdd avdd_source 0 {vdd}
 Ravdd avdd_source AVDD 0.5
 
-* CODE pins from the vector file, 2 ns edges through 1 kOhm
-Acode [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] code_vectors
-.model code_vectors d_source(input_file="$ROOT/benches/function.vec")
-Abridge [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
-+ [code9_source code8_source code7_source code6_source code5_source code4_source code3_source code2_source
-+ code1_source code0_source] code_bridge
-.model code_bridge dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd / 2} t_rise=2n t_fall=2n)
+* CODE pins, one code every 4 us from 19 us, 2 ns edges through 1 kOhm
+* The codes are 128, 1023, 512, 511, 256, 768, 640, 597, 307 and 783. The last three give every binary bit
+* its own pattern, so swapped bit lines show. PWL sources keep XSPICE out, which would cut trtol to 1.
+Vcode9 code9_source 0 PWL(0 0 19u 0 {19u + 2n} {dvdd} 27u {dvdd} {27u + 2n} 0 35u 0 {35u + 2n} {dvdd} 47u {dvdd} {47u + 2n} 0 51u 0 {51u + 2n} {dvdd})
+Vcode8 code8_source 0 PWL(0 0 19u 0 {19u + 2n} {dvdd} 23u {dvdd} {23u + 2n} 0 27u 0 {27u + 2n} {dvdd} 39u {dvdd} {39u + 2n} 0 47u 0 {47u + 2n} {dvdd})
+Vcode7 code7_source 0 PWL(0 {dvdd} 23u {dvdd} {23u + 2n} 0 27u 0 {27u + 2n} {dvdd} 31u {dvdd} {31u + 2n} 0 39u 0 {39u + 2n} {dvdd} 43u {dvdd} {43u + 2n} 0)
+Vcode6 code6_source 0 PWL(0 0 19u 0 {19u + 2n} {dvdd} 23u {dvdd} {23u + 2n} 0 27u 0 {27u + 2n} {dvdd} 31u {dvdd} {31u + 2n} 0 43u 0 {43u + 2n} {dvdd} 47u {dvdd} {47u + 2n} 0)
+Vcode5 code5_source 0 PWL(0 0 19u 0 {19u + 2n} {dvdd} 23u {dvdd} {23u + 2n} 0 27u 0 {27u + 2n} {dvdd} 31u {dvdd} {31u + 2n} 0 47u 0 {47u + 2n} {dvdd} 51u {dvdd} {51u + 2n} 0)
+Vcode4 code4_source 0 PWL(0 0 19u 0 {19u + 2n} {dvdd} 23u {dvdd} {23u + 2n} 0 27u 0 {27u + 2n} {dvdd} 31u {dvdd} {31u + 2n} 0 43u 0 {43u + 2n} {dvdd} 51u {dvdd} {51u + 2n} 0)
+Vcode3 code3_source 0 PWL(0 0 19u 0 {19u + 2n} {dvdd} 23u {dvdd} {23u + 2n} 0 27u 0 {27u + 2n} {dvdd} 31u {dvdd} {31u + 2n} 0 51u 0 {51u + 2n} {dvdd})
+Vcode2 code2_source 0 PWL(0 0 19u 0 {19u + 2n} {dvdd} 23u {dvdd} {23u + 2n} 0 27u 0 {27u + 2n} {dvdd} 31u {dvdd} {31u + 2n} 0 43u 0 {43u + 2n} {dvdd} 47u {dvdd} {47u + 2n} 0 51u 0 {51u + 2n} {dvdd})
+Vcode1 code1_source 0 PWL(0 0 19u 0 {19u + 2n} {dvdd} 23u {dvdd} {23u + 2n} 0 27u 0 {27u + 2n} {dvdd} 31u {dvdd} {31u + 2n} 0 47u 0 {47u + 2n} {dvdd})
+Vcode0 code0_source 0 PWL(0 0 19u 0 {19u + 2n} {dvdd} 23u {dvdd} {23u + 2n} 0 27u 0 {27u + 2n} {dvdd} 31u {dvdd} {31u + 2n} 0 43u 0 {43u + 2n} {dvdd})
 Rcode9 code9_source CODE_9 1k
 Rcode8 code8_source CODE_8 1k
 Rcode7 code7_source CODE_7 1k
@@ -111,6 +117,9 @@ if (wrong_lines gt 0) or (wrong_levels gt 0) or (iavdd_ua lt 20) or (iavdd_ua gt
 end
 let error_lsb = error_worst
 print error_lsb
+
+* Report the CPU time against the budget
+echo "function: CPU budget 240 s"
 rusage time
 .endc
 .end

@@ -38,6 +38,9 @@ print iavdd_ua
 print idvdd_ua
 print ivref_ua
 print itotal_ua
+
+* Report the CPU time against the budget
+echo "powerdown: CPU budget 180 s"
 rusage time
 .endc
 .end

@@ -20,6 +20,9 @@ end
 ac lin 1 100k 100k
 let psrr_db = -db(v(VOUT))
 print psrr_db
+
+* Report the CPU time against the budget
+echo "psrr: CPU budget 20 s"
 rusage time
 .endc
 .end

@@ -76,6 +76,9 @@ if fall_us gt rise_us
   let settle_us = fall_us
 end
 print settle_us
+
+* Report the CPU time against the budget
+echo "settling: CPU budget 180 s"
 rusage time
 .endc
 .end

@@ -96,6 +96,9 @@ end
 print delay_ns
 print edge_ns
 print iavdd_static_na
+
+* Report the CPU time against the budget
+echo "shifter: CPU budget 60 s"
 rusage time
 .endc
 

@@ -47,6 +47,9 @@ if spur_low gt spur_high
   let spur_lsb = spur_low
 end
 print spur_lsb
+
+* Report the CPU time against the budget
+echo "spur: CPU budget 180 s"
 rusage time
 .endc
 .end

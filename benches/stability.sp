@@ -39,6 +39,9 @@ foreach level 128 512 1023
 end
 let pm_deg = pm_worst
 print pm_deg
+
+* Report the CPU time against the budget
+echo "stability: CPU budget 20 s"
 rusage time
 .endc
 .end

@@ -74,6 +74,9 @@ print ramp_start_us
 print ibias_ua
 print ioff_na
 print iavdd_ua
+
+* Report the CPU time against the budget
+echo "startup: CPU budget 30 s"
 rusage time
 .endc
 .end

@@ -62,6 +62,9 @@ if (abs(gain_error_pct) gt 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20)
   quit 1
 end
 wrdata static.txt v(VOUT)
+
+* Report the CPU time against the budget
+echo "static: CPU budget 60 s"
 rusage time
 .endc
 .end

@@ -54,6 +54,9 @@ if guard
 else
   echo "guard failed: READY, output level or AVDD current out of range"
 end
+
+* Report the CPU time against the budget
+echo "wakeup: CPU budget 180 s"
 rusage time
 .endc
 .end

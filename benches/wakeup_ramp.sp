@@ -56,6 +56,9 @@ if guard
 else
   echo "guard failed: READY, output level or AVDD current out of range"
 end
+
+* Report the CPU time against the budget
+echo "wakeup_ramp: CPU budget 180 s"
 rusage time
 .endc
 .end

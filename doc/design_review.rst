@@ -68,7 +68,8 @@ Minor findings
      - Fix
      - Covered by
    * - At the buffer enable the second stage can lift VOUT against a weak clamp.
-     - The clamp is an nfet_g5v0d10v5 of W = 20 um, under 10 mV at the output stage's current.
+     - The clamp is an nfet_g5v0d10v5 of W = 20 um, under 10 mV at the output stage's current, and the
+       pull-up's drain node is parked at AVSS while the buffer is off, so the enable dumps no charge on VOUT.
      - ``wakeup`` prints ``clamp_mv`` before release
    * - The clock gate draws current with CLK running in power-down.
      - Budgeted, and measured with CLK running.
