@@ -77,5 +77,5 @@ Charge kick at the buffer enable
 
 While the buffer was off, the drain node of its second-stage pull-up was parked at AVDD. At the enable, that node
 discharged through the enable switch into VOUT, which rose by 19 mV for a few nanoseconds against the clamp
-(``wakeup`` bench, tt). The node is now parked at AVSS, where the clamp holds VOUT, and the peak in a block run of
-the buffer and clamp at tt fell to 5.2 mV, against the 10 mV that the clamp is sized for.
+(``wakeup`` bench, tt). The node is now parked at AVSS, where the clamp holds VOUT, and the
+peak before release fell to 5.0 mV (``wakeup`` bench, tt), against the 10 mV that the clamp is sized for.
