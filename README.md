@@ -40,26 +40,31 @@ the buffer 24 cycles later, releases the output clamp and applies CODE 12 cycles
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire loads, the logic as
-synthesised kit cells), simulated by `signoff sim signoff/cadrung.toml BENCH --corner tt` at tt, 3.3 V and
-27 C. Figures at ss and ff come from the `signoff run` of CI and are printed in its log. The layout, the model
-and the logic flow are not built yet, and their rows stand in `signoff/pending`.
+synthesised kit cells), simulated one bench at a time by `signoff sim signoff/cadrung.toml BENCH --corner tt`
+and `--corner ss,ff` on the sources of this revision. The corners are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high
+resistors and capacitors) and ff (3.6 V, 85 C, low resistors and capacitors), with DVDD at 1.8, 1.62 and 1.98 V.
+The `signoff run` of CI repeats every row at its corners and prints its own figures, and it alone signs off. The
+layout, the model and the logic flow are not built yet, and their rows stand in `signoff/pending`.
 
-| Row | Figure at tt | Limit |
-|---|---|---|
-| INL, end-point fit over codes 128 to 1023 | 0.174 LSB | 1 LSB |
-| DNL | 0.033 LSB | 0.5 LSB |
-| Largest settled error through the digital interface (`function_tt`) | see below | |
-| Wake-up to within 1 LSB of final | 10.92 us | 20 us |
-| Wake-up with PD released as AVDD reaches 3.0 V (own row) | 10.91 us | 20 us |
-| Full-scale settling to 0.5 LSB (stretch) | 4.48 us | 5 us |
-| Phase margin at 5 pF | 85.1 deg | 50 deg |
-| Bias start-up from its power-down state | 0.20 us | 5 us |
-| AVDD rejection at 100 kHz, midscale | 67.6 dB | 40 dB |
-| Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0011 LSB | 0.5 LSB |
-| Active AVDD current | 54.4 uA | 200 uA |
-| Power-down current, AVDD, DVDD and VREF together | 0.152 uA (tt; the row is judged at ff) | 1 uA |
-| Buffer follower error from its own end-point line (own row) | 0.013 LSB | 0.1 LSB |
-| Level shifter and driver delay, worst edge (own row) | 2.27 ns | 20 ns |
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| INL, end-point fit over codes 128 to 1023 | 0.174 LSB | 0.187 LSB | 0.185 LSB | 1 LSB |
+| DNL | 0.033 LSB | 0.030 LSB | 0.037 LSB | 0.5 LSB |
+| Largest settled error of ten codes written through the digital interface | 0.147 LSB | 0.159 LSB | 0.158 LSB | 1 LSB |
+| Wake-up, PD release to within 1 LSB of final at code 1023 | 10.92 us | 11.30 us | 10.57 us | 20 us |
+| Full-scale settling to 0.5 LSB, codes 0 and 1023 (stretch) | 4.48 us | 6.36 us, unmet | in CI | 5 us |
+| Phase margin at 5 pF | 85.1 deg | 86.6 deg | 83.1 deg | 50 deg |
+| Bias start-up from its power-down state | 0.20 us | 0.23 us | 0.17 us | 5 us |
+| AVDD rejection at 100 kHz, midscale | 67.6 dB | 67.9 dB | 66.0 dB | 40 dB |
+| Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0011 LSB | 0.0009 LSB | 0.0012 LSB | 0.5 LSB |
+| Active AVDD current (row at tt) | 54.4 uA | 37.6 uA | 75.4 uA | 200 uA |
+| Power-down current of AVDD, DVDD and VREF (row at ff) | 0.152 uA | 0.113 uA | 0.407 uA | 1 uA |
+| Wake-up with PD released as AVDD reaches 3.0 V (own row, judged at ss) | 10.91 us | 11.30 us | 10.56 us | 20 us |
+| Buffer follower error from its own end-point line (own row) | 0.013 LSB | 0.009 LSB | 0.021 LSB | 0.1 LSB |
+| Level shifter and driver delay, worst edge (own row) | 2.27 ns | 2.73 ns | 1.99 ns | 20 ns |
+
+Settling at ss misses the stretch limit on the falling step, where the buffer's output stage approaches AVSS
+with little loop gain left. The rising step settles in 2.15 us there.
 
 ## Using it
 
