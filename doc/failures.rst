@@ -77,8 +77,9 @@ Charge kick at the buffer enable
 
 While the buffer was off, the drain node of its second-stage pull-up was parked at AVDD. At the enable, that node
 discharged through the enable switch into VOUT, which rose by 19 mV for a few nanoseconds against the clamp
-(``wakeup`` bench, tt). The node is now parked at AVSS, where the clamp holds VOUT, and the
-peak before release fell to 5.0 mV (``wakeup`` bench, tt), against the 10 mV that the clamp is sized for.
+(``wakeup`` bench, tt). The node is now parked at AVSS, where the clamp holds VOUT, and the peak before release
+fell to 5.0 mV at tt, 2.9 mV at ss and 7.7 mV at ff (``wakeup`` bench), against the 10 mV that the clamp is sized
+for.
 
 Settling guard at code 0
 ------------------------
@@ -88,3 +89,10 @@ stage leaves saturation near AVSS. The settling bench's guard held the low level
 the run. Code 0 lies below the range that the buffer is specified for (0.15 to 1.2 V), and a sleeping DAC also sits
 near 0 V, so the guard now only asks the low level to fall below the level of code 128. The high level, READY and
 the AVDD current still guard the run. The settling time is measured to the band around the low level reached.
+
+Function bench held back by its code source
+-------------------------------------------
+
+The first function bench drove CODE from an XSPICE vector source through DAC bridges. ngspice then cut trtol to 1
+for the whole circuit, and the run took 1356 s of CPU at tt. The CODE pins are now driven by PWL sources with the
+same 2 ns edges, and the same figure (0.147 LSB) came out in 675 s.
