@@ -18,7 +18,7 @@ foreach level 128 512 1023
   reset
   op
   let iavdd_ua = -i(Vavdd) * 1e6
-  let guard_error_lsb = (v(VOUT) - $level * vref_level / 1024) / (vref / 1024)
+  let guard_error_lsb = (v(VOUT) - $level * vref_level / 1024) / (vref_level / 1024)
   print guard_error_lsb iavdd_ua
   if (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
     echo "guard failed at code $level: output level or AVDD current out of range"

@@ -46,6 +46,7 @@ dc Vcode 128 1023 1
 let lsb = vref_level / 1024
 
 * Guard the transfer against its own end points
+* A sweep index is the code less 128, so 0, 384 and 895 are codes 128, 512 and 1023.
 * The buffer's offset is untrimmed and moves with mismatch, so the guard leaves it out.
 let low = v(VOUT)[0]
 let high = v(VOUT)[895]
