@@ -4,8 +4,8 @@ cadrung static transfer
 Vavdd AVDD 0 {vdd}
 Vsense VOUT VFB 0
 
-* Leg inputs decoded from the swept code
-Vcode code 0 0
+* Leg inputs decoded from the code, which steps up by one each second from 0
+Bcode code 0 v=floor(time)
 .func bit(value, index) {floor(value / 2**index + 1e-6) - 2 * floor(value / 2**(index + 1) + 1e-6)}
 .func leg(value, index) {floor(value / 128 + 1e-6) > index ? 1 : 0}
 Bt6 t6_source 0 v={dvdd * leg(v(code), 6)}
@@ -37,23 +37,43 @@ Rb2 b2_source b_2 1k
 Rb1 b1_source b_1 1k
 Rb0 b0_source b_0 1k
 
-* Every DC point starts from a cold operating point under the sign-off's HSPICE compatibility mode,
-* so allow enough iterations to converge without gmin stepping.
-.options reltol=1e-6 itl1=300
+* Sweep the codes as a transient of one-second steps
+* Under the HSPICE compatibility mode that the sign-off sets, a DC sweep solves every point from a cold start,
+* which takes 80 to 360 Newton iterations a point. Backward Euler steps of one second start each code from the
+* last one, and leave at most 2e-12 S of capacitor conductance, so each level is the DC level to 2e-5 LSB.
+.options reltol=1e-6 itl1=300 itl4=100 method=gear maxord=1 trtol=1e9
 .control
-* Sweep the codes of the end-point fit
-dc Vcode 128 1023 1
+tran 1 1024 0 1
+
+* Keep the last point of each code
+let points = length(time)
+let levels = vector(1024) * 0
+let currents = vector(1024) * 0
+let hits = vector(1024) * 0
+let n = 0
+while n lt points
+  let k = floor(v(code)[n] + 0.5)
+  if k lt 1024
+    let levels[k] = v(VOUT)[n]
+    let currents[k] = -i(Vavdd)[n]
+    let hits[k] = 1
+  end
+  let n = n + 1
+end
 let lsb = vref_level / 1024
+if vecmin(hits) lt 1
+  echo "sweep failed: a code has no time point"
+  quit 1
+end
 
 * Guard the transfer against its own end points
-* A sweep index is the code less 128, so 0, 384 and 895 are codes 128, 512 and 1023.
 * The buffer's offset is untrimmed and moves with mismatch, so the guard leaves it out.
-let low = v(VOUT)[0]
-let high = v(VOUT)[895]
+let low = levels[128]
+let high = levels[1023]
 let gain_error_pct = ((high - low) / (895 * lsb) - 1) * 100
-let guard_error_lsb = (v(VOUT)[384] - low - 384 * (high - low) / 895) / lsb
+let guard_error_lsb = (levels[512] - low - 384 * (high - low) / 895) / lsb
 let offset_lsb = (low - 128 * lsb) / lsb
-let iavdd_ua = -i(Vavdd)[384] * 1e6
+let iavdd_ua = currents[512] * 1e6
 print gain_error_pct
 print guard_error_lsb
 print offset_lsb
@@ -62,7 +82,11 @@ if (abs(gain_error_pct) gt 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20)
   echo "guard failed: span, midscale level or AVDD current out of range"
   quit 1
 end
-wrdata static.txt v(VOUT)
+
+* Write code and level pairs
+let codes = vector(1024)
+setscale codes
+wrdata static.txt levels
 
 * Report the CPU time against the budget
 echo "static: CPU budget 60 s"

@@ -68,6 +68,21 @@ def dnl(levels, first=FIRST_CODE, last=LAST_CODE):
     return {code: (levels[code] - levels[code - 1]) / lsb - 1.0 for code in range(first + 1, last + 1)}
 
 
+def first_usable_code(levels, limit=1.0, first=FIRST_CODE, last=LAST_CODE):
+    """Lowest code from which every code up to the last lies within the limit of the end-point line, in LSB."""
+    if 0 not in levels:
+        raise TransferError("the transfer does not start at code 0")
+    lsb, zero = endpoint_line(levels, first, last)
+    usable = last
+    for code in range(last, -1, -1):
+        if code not in levels:
+            raise TransferError(f"code {code} is missing below the last code")
+        if abs((levels[code] - zero - code * lsb) / lsb) > limit:
+            break
+        usable = code
+    return usable
+
+
 def worst(errors):
     """The code and value of the largest magnitude, keeping its sign."""
     if not errors:
@@ -86,6 +101,7 @@ def main(argv=None):
         inl_code, inl_value = worst(inl(levels))
         dnl_code, dnl_value = worst(dnl(levels))
         lsb, zero = endpoint_line(levels)
+        usable = first_usable_code(levels) if 0 in levels else None
     except TransferError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
@@ -97,6 +113,10 @@ def main(argv=None):
     print(f"dnl_lsb = {abs(dnl_value):.5f}")
     print(f"dnl_code = {dnl_code}")
     print(f"dnl_signed_lsb = {dnl_value:.5f}")
+    if usable is not None:
+        print(f"floor_mv = {levels[0] * 1e3:.4f}")
+        print(f"usable_code = {usable}")
+        print(f"usable_mv = {levels[usable] * 1e3:.4f}")
     return 0
 
 

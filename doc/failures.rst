@@ -96,3 +96,17 @@ Function bench held back by its code source
 The first function bench drove CODE from an XSPICE vector source through DAC bridges. ngspice then cut trtol to 1
 for the whole circuit, and the run took 1356 s of CPU at tt. The CODE pins are now driven by PWL sources with the
 same 2 ns edges, and the same figure (0.147 LSB) came out in 675 s.
+
+Static sweep solved from a cold start at every code
+---------------------------------------------------
+
+The static bench took 170 to 254 s of CPU a run against its 60 s budget, with dynamic gmin stepping at most
+codes. For SKY130, ``signoff`` runs ngspice in its HSPICE compatibility mode, and in that mode a DC sweep solves
+every point from a cold start instead of from the previous point. A sweep of codes 128 to 191 took 155 Newton
+iterations a point in that mode against 16 in ngspice's own mode, and the upper codes up to 360, with gmin
+stepping at 40 of 64 points (runs by hand of the static deck at tt). Nodesets on the bias loop only halved the
+count at the low codes. The bench now steps the code once a second in a transient with backward Euler steps of
+one second, so each code starts from the last one and the capacitors add at most 2e-12 S. Its levels agree with
+the DC sweep within 1.6e-5 LSB at every code, and the run takes 14 s at tt and 23 s at ss (``signoff sim``).
+At ff ngspice still rejects the step into about 190 of the 896 codes and recovers through short steps, so the
+run takes 140 s there, which stays over the budget.

@@ -113,3 +113,50 @@ def test_empty_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(linearity.TransferError):
         linearity.read_transfer(path)
+
+
+def test_usable_range_of_an_ideal_transfer_starts_at_code_0():
+    assert linearity.first_usable_code(ideal()) == 0
+
+
+def test_output_floor_sets_the_usable_range():
+    # Hold codes 0 to 5 at 6.5 LSB: code 5 lies 1.5 LSB high and code 4 2.5 LSB
+    levels = ideal()
+    for code in range(6):
+        levels[code] = 6.5 * LSB
+    assert linearity.first_usable_code(levels) == 6
+    assert linearity.first_usable_code(levels, limit=2.0) == 5
+
+
+def test_usable_range_ignores_an_error_above_it():
+    # A single bad code high up ends the usable range there, since every code above must hold
+    levels = ideal()
+    levels[700] += 1.5 * LSB
+    assert linearity.first_usable_code(levels) == 701
+
+
+def test_usable_range_needs_every_code_from_0(tmp_path):
+    levels = ideal()
+    del levels[40]
+    with pytest.raises(linearity.TransferError, match="code 40 is missing"):
+        linearity.first_usable_code(levels)
+    partial = {code: level for code, level in ideal().items() if code >= 128}
+    with pytest.raises(linearity.TransferError, match="does not start at code 0"):
+        linearity.first_usable_code(partial)
+
+
+def test_main_prints_the_floor_when_code_0_is_there(tmp_path, capsys):
+    levels = ideal()
+    for code in range(3):
+        levels[code] = 2.5 * LSB
+    assert linearity.main([str(write_transfer(tmp_path / "t.txt", levels))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["floor_mv"]) == pytest.approx(2.5 * LSB * 1e3, rel=1e-4)
+    assert int(printed["usable_code"]) == 2
+
+
+def test_main_fails_on_a_gap_below_128(tmp_path, capsys):
+    levels = ideal()
+    del levels[50]
+    assert linearity.main([str(write_transfer(tmp_path / "t.txt", levels))]) == 1
+    assert "code 50 is missing" in capsys.readouterr().err
