@@ -15,14 +15,14 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC_PORTS := CODE_9 CODE_8 CODE_7 CODE_6 CODE_5 CODE_4 CODE_3 CODE_2 CODE_1 CODE_0 PD CLK \
 	t_6 t_5 t_4 t_3 t_2 t_1 t_0 b_6 b_5 b_4 b_3 b_2 b_1 b_0 en_bias en_buf unclamp READY DVDD DVSS
-SIM_BENCHES := static function wakeup settling stability startup psrr spur active powerdown follower shifter
+SIM_BENCHES := static function wakeup settling stability startup psrr spur active powerdown follower shifter sequencing
 
 # Corner temperatures, as the locked corners give them
 TEMP_tt := 27
 TEMP_ss := -40
 TEMP_ff := 85
 
-.PHONY: all netlists logic sim mc test check layout model datasheet clean
+.PHONY: all netlists logic sim mc test check crossings layout model datasheet clean
 
 all: netlists logic
 
@@ -60,12 +60,22 @@ mc: netlists logic
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration side by side, then print each log in turn
 check: netlists logic test
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+	@mkdir -p build/check
+	@status=0; pids=""; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config, log in build/check/$$name.log"; \
+		signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/check/*.log; do echo "== $$log"; cat $$log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Run the corners that CI does not take, once
+crossings: netlists logic
+	signoff run crossings/cadrung_crossings.toml
 
 layout model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

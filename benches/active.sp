@@ -4,6 +4,7 @@ cadrung active supply current at code 512
 .csparam code={code}
 .param t_release=1u
 .include benches/macro_fixture.spi
+.include benches/board_grounds.spi
 .include benches/code_static.spi
 Vdvdd dvdd_source 0 {dvdd}
 Rdvdd dvdd_source DVDD 0.5

@@ -2,6 +2,7 @@ cadrung codes written through the digital interface
 
 .param t_release=1u
 .include benches/macro_fixture.spi
+.include benches/board_grounds.spi
 Vdvdd dvdd_source 0 {dvdd}
 Rdvdd dvdd_source DVDD 0.5
 Vavdd avdd_source 0 {vdd}

@@ -3,6 +3,7 @@ cadrung power-down current, CLK running
 .param code=512
 .param t_release=1
 .include benches/macro_fixture.spi
+.include benches/board_grounds.spi
 .include benches/code_static.spi
 Vdvdd dvdd_source 0 {dvdd}
 Rdvdd dvdd_source DVDD 0.5

@@ -6,6 +6,7 @@ cadrung full-scale step settling, both directions
 .csparam t_up={t_up}
 .csparam t_down={t_down}
 .include benches/macro_fixture.spi
+.include benches/board_grounds.spi
 Vdvdd dvdd_source 0 {dvdd}
 Rdvdd dvdd_source DVDD 0.5
 Vavdd avdd_source 0 {vdd}

@@ -22,6 +22,28 @@ Xswitch_outb 0 y_outb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=1 ad=8.7 as
 Cwire_out y_out 0 20f
 Cwire_outb y_outb 0 20f
 
+* power-down shifter on the same input, parking the 17 shifters of the core from a supply of its own
+Vavdd_pd avdd_pd 0 {vdd}
+Xpdshifter in pd_av pd_avb dvdd avdd_pd 0 cadrung_pdshifter
+Xpark_load1 0 load_out1 load_outb1 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load2 0 load_out2 load_outb2 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load3 0 load_out3 load_outb3 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load4 0 load_out4 load_outb4 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load5 0 load_out5 load_outb5 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load6 0 load_out6 load_outb6 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load7 0 load_out7 load_outb7 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load8 0 load_out8 load_outb8 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load9 0 load_out9 load_outb9 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load10 0 load_out10 load_outb10 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load11 0 load_out11 load_outb11 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load12 0 load_out12 load_outb12 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load13 0 load_out13 load_outb13 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load14 0 load_out14 load_outb14 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load15 0 load_out15 load_outb15 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load16 0 load_out16 load_outb16 pd_av dvdd avdd_pd 0 cadrung_shifter
+Xpark_load17 0 load_out17 load_outb17 pd_av dvdd avdd_pd 0 cadrung_shifter
+Cwire_pd_av pd_av 0 100f
+
 .options reltol=1e-5
 .tran 10p 240n
 
@@ -45,6 +67,8 @@ let fall_edge_out = -1
 let rise_edge_outb = -1
 let rise_edge_out = -1
 let fall_edge_outb = -1
+let rise_to_pd_av = -1
+let fall_to_pd_av = -1
 
 * delays from IN to the driver outputs
 echo shifter: measuring delays
@@ -52,6 +76,8 @@ meas tran rise_to_y_out trig v(in) val=$&input_half rise=1 targ v(y_out) val=$&o
 meas tran rise_to_y_outb trig v(in) val=$&input_half rise=1 targ v(y_outb) val=$&output_half td=20n rise=1
 meas tran fall_to_y_out trig v(in) val=$&input_half fall=1 targ v(y_out) val=$&output_half td=120n rise=1
 meas tran fall_to_y_outb trig v(in) val=$&input_half fall=1 targ v(y_outb) val=$&output_half td=120n fall=1
+meas tran rise_to_pd_av trig v(in) val=$&input_half rise=1 targ v(pd_av) val=$&output_half td=20n rise=1
+meas tran fall_to_pd_av trig v(in) val=$&input_half fall=1 targ v(pd_av) val=$&output_half td=120n fall=1
 
 * driver output edges
 meas tran fall_edge_out trig v(y_out) val=$&output_high td=20n fall=1 targ v(y_out) val=$&output_low td=20n fall=1
@@ -77,6 +103,17 @@ foreach name rise_to_y_out rise_to_y_outb fall_to_y_out fall_to_y_outb
   end
 end
 
+let pd_delay_ns = 0
+foreach name rise_to_pd_av fall_to_pd_av
+  let value = $name
+  if value lt 0
+    let value = span
+  end
+  if value * 1e9 gt pd_delay_ns
+    let pd_delay_ns = value * 1e9
+  end
+end
+
 let edge_ns = 0
 foreach name fall_edge_out rise_edge_outb rise_edge_out fall_edge_outb
   let value = $name
@@ -94,6 +131,7 @@ if abs(current_low) * 1e9 gt iavdd_static_na
 end
 
 print delay_ns
+print pd_delay_ns
 print edge_ns
 print iavdd_static_na
 

@@ -5,6 +5,7 @@ cadrung wake-up at code 1023
 .param t_release=1u
 .csparam t_release={t_release}
 .include benches/macro_fixture.spi
+.include benches/board_grounds.spi
 .include benches/code_static.spi
 Vdvdd dvdd_source 0 {dvdd}
 Rdvdd dvdd_source DVDD 0.5

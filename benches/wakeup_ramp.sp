@@ -5,6 +5,7 @@ cadrung wake-up with PD released as AVDD reaches 3.0 V
 .param t_release=10u
 .csparam t_release={t_release}
 .include benches/macro_fixture.spi
+.include benches/board_grounds.spi
 .include benches/code_static.spi
 Vdvdd dvdd_source 0 {dvdd}
 Rdvdd dvdd_source DVDD 0.5
