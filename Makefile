@@ -10,6 +10,8 @@ SEED ?= 7
 SAMPLES ?= 30
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LADDER_GDS := build/layout/cadrung_ladder.gds
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -36,7 +38,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 		-o $(@D) $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@grep -q "^\.subckt $* " $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
 
-spice/cadrung_ladder.spice: spice/gen_ladder.py
+spice/cadrung_ladder.spice: spice/gen_ladder.py layout/cadrung_ladder.tcl
 	$(PYTHON) spice/gen_ladder.py $@
 
 # Synthesise the logic to kit cells
@@ -67,7 +69,23 @@ check: netlists logic test
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-layout model datasheet:
+# Draw the ladder unit array
+# The drawn unit takes its wiring from extraction, so LVS compares the unit without its wire load.
+layout: $(LADDER_GDS) build/layout/cadrung_unit.spice
+
+build/layout/cadrung_unit.spice: build/xschem/cadrung_unit.spice spice/gen_ladder.py
+	@mkdir -p $(@D)
+	$(PYTHON) spice/gen_ladder.py --drawn-unit $< $@
+
+$(LADDER_GDS): layout/cadrung_ladder.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "draw cadrung_ladder"
+	@LADDER_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/cadrung_ladder.tcl < /dev/null > $(@D)/magic.log 2>&1 || { cat $(@D)/magic.log; exit 1; }
+	@grep "^cadrung_ladder:" $(@D)/magic.log
+	@test -s $@ || { cat $(@D)/magic.log; echo "make layout: magic wrote no $@"; exit 1; }
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
