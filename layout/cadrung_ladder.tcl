@@ -35,9 +35,9 @@ set res_lane {0.10 0.52}
 
 # Channel levels
 set on_track {253.0 253.6}
-set avss_band {254.4 268.4}
-set vref_band {269.2 283.2}
-set pin_top 285.0
+set avss_band {254.4 272.4}
+set vref_band {273.2 291.2}
+set pin_top 293.0
 set track_top -219.6
 set track_width 0.5
 set track_pitch 1.0
