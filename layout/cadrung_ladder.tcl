@@ -6,19 +6,17 @@
 set output [expr {[info exists env(LADDER_GDS)] ? $env(LADDER_GDS) : "build/layout/cadrung_ladder.gds"}]
 
 # Placement, left to right
-# Each leg's top cell mirrors its switch pair about the centre column (A_top), so every leg conducts
-# through a pair of cells whose centroid is the centre, and the arms sit nearest the centre in
-# order of weight. D is a dummy.
+# layout/place_ladder.py writes this table. It keeps each thermometer leg's centroid on the centre
+# column, which centres the binary section too, and orders the cells against linear and quadratic
+# resistance gradients. D is a dummy.
 set placement {
-    D D
-    E1 T6_top B1_ref B1_gnd T4_top B3_ref B3_gnd T2_top B5_ref B5_gnd T0_top
-    T1_ref T1_gnd B6_top T3_ref T3_gnd B4_top T5_ref T5_gnd B2_top
-    A0 A2 A4 B0_ref B0_gnd
-    A_top
-    T6_ref T6_gnd A5 A3 A1
-    B1_top T4_ref T4_gnd B3_top T2_ref T2_gnd B5_top T0_ref T0_gnd T1_top
-    B6_ref B6_gnd T3_top B4_ref B4_gnd T5_top B2_ref B2_gnd B0_top E0
-    D D
+    D D B6_gnd E0 B3_gnd T5_gnd A0 A2
+    T3_gnd T2_ref B0_ref B3_ref T0_gnd T1_ref A5 B2_top
+    B0_top T4_ref T4_top B1_top B1_gnd T0_top T6_ref B6_ref
+    T1_gnd B4_ref B1_ref T6_gnd B5_ref A_top B5_top T2_top
+    T6_top A4 B3_top T3_top T5_ref B0_gnd T3_ref B6_top
+    T5_top T2_gnd B2_ref B4_gnd T1_top A3 T4_gnd B4_top
+    T0_ref B2_gnd E1 A1 B5_gnd D D
 }
 
 # Unit geometry from the kit's generators
