@@ -24,5 +24,4 @@ Xdut AVDD AVSS DVDD VREF VOUT VFB PD t_6 t_5 t_4 t_3 t_2 t_1 t_0 b_6 b_5 b_4 b_3
 + en_bias en_buf unclamp cadrung_core
 Cload VOUT AVSS 5p
 
-.include spice/cadrung_ladder.spice
 .include spice/cadrung_core.spice

@@ -26,7 +26,6 @@ Xdut AVDD AVSS DVDD DVSS VREF VOUT CODE_9 CODE_8 CODE_7 CODE_6 CODE_5 CODE_4 COD
 Cload VOUT AVSS 5p
 Cready READY DVSS 20f
 
-.include spice/cadrung_ladder.spice
 .include spice/cadrung_core.spice
 .include spice/cadrung.spice
 .include build/logic/cadrung_logic.spice

@@ -46,6 +46,10 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc via2_at {x y} {
+    paint_box via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -120,35 +124,39 @@ paint_box metal2 0.1 -217.95 0.52 -216.29
 paint_box via2 0.15 -217.9 0.47 -217.58
 paint_box metal3 0.1 -218.15 0.52 -217.53
 
-# Place the columns
+# Place the columns and run each lane to its band, track or pin
 cellname create cadrung_ladder
 load cadrung_ladder
-set columns [llength $placement]
-set column 0
+lassign $drain_lane drain_left drain_right
+lassign $gate_lane gate_left gate_right
+set lane_top [expr {$fet_y + 12.65}]
+set gate_bottom [expr {$fet_y + 16.75}]
+set vref_via [expr {[lindex $vref_band 1] - 0.5}]
+set avss_via [expr {[lindex $avss_band 1] - 0.5}]
+set on_via [expr {([lindex $on_track 0] + [lindex $on_track 1]) / 2.0}]
 set bottom_nets [dict create]
 set on_columns {}
+set column 0
 foreach cell $placement {
     set x [expr {$column * $pitch}]
     box ${x}um 0um ${x}um 0um
     getcell cadrung_unit_cell child 0 0 parent ${x}um 0um
     lassign [connections $cell] switch_net resistor_net gate_net
-    lassign $drain_lane dl dr
-    lassign $gate_lane gl gr
-    lassign $res_lane rl rr
-    set drain_left [expr {$x + $dl}]
-    set drain_right [expr {$x + $dr}]
-    set drain_via [expr {$fet_y + 12.65}]
+    set drain_x [expr {$x + ($drain_left + $drain_right) / 2.0}]
+    set gate_x [expr {$x + ($gate_left + $gate_right) / 2.0}]
 
-    # Switch end: up to a band, or down to a channel track
+    # Switch end up to a band, or down to a channel track
     if {$switch_net eq "VREF"} {
-        paint_box metal3 $drain_left $drain_via $drain_right [lindex $vref_band 1]
+        paint_box metal3 [expr {$x + $drain_left}] $lane_top [expr {$x + $drain_right}] [lindex $vref_band 1]
+        via2_at $drain_x $vref_via
     } elseif {$switch_net eq "AVSS"} {
-        paint_box metal3 $drain_left $drain_via $drain_right [lindex $avss_band 1]
+        paint_box metal3 [expr {$x + $drain_left}] $lane_top [expr {$x + $drain_right}] [lindex $avss_band 1]
+        via2_at $drain_x $avss_via
     } else {
         dict lappend bottom_nets $switch_net [list $x drain]
     }
 
-    # Resistor end down to a channel track, except on dummies
+    # Resistor end down to a channel track, or onto the ring on a dummy
     if {$cell eq "D"} {
         paint_box metal1 [expr {$x - 0.2}] -218.85 [expr {$x + 0.2}] -217.9
         paint_box mcon [expr {$x - 0.085}] -218.79 [expr {$x + 0.085}] -218.62
@@ -156,56 +164,32 @@ foreach cell $placement {
         dict lappend bottom_nets $resistor_net [list $x resistor]
     }
 
-    # Gate: dummies to the ring and AVSS, held-on FETs to the ON track, the rest to a pin
-    set gate_bottom [expr {$fet_y + 16.75}]
+    # Gate to the ring and the AVSS band on a dummy, to the ON track if held on, else to its pin
     if {$cell eq "D"} {
         paint_box metal1 [expr {$x - 0.2}] [expr {$fet_y + 15.005}] [expr {$x + 0.5}] [expr {$fet_y + 15.96}]
-        paint_box mcon [expr {$x + 0.0}] [expr {$fet_y + 15.725}] [expr {$x + 0.17}] [expr {$fet_y + 15.895}]
-        paint_box metal3 [expr {$x + $gl}] $gate_bottom [expr {$x + $gr}] [lindex $avss_band 1]
+        paint_box mcon $x [expr {$fet_y + 15.725}] [expr {$x + 0.17}] [expr {$fet_y + 15.895}]
+        paint_box metal3 [expr {$x + $gate_left}] $gate_bottom [expr {$x + $gate_right}] [lindex $avss_band 1]
+        via2_at $gate_x $avss_via
     } elseif {$gate_net eq "ON"} {
-        paint_box metal3 [expr {$x + $gl}] $gate_bottom [expr {$x + $gr}] [lindex $on_track 1]
+        paint_box metal3 [expr {$x + $gate_left}] $gate_bottom [expr {$x + $gate_right}] [lindex $on_track 1]
+        via2_at $gate_x $on_via
         lappend on_columns $x
     } else {
-        paint_box metal3 [expr {$x + $gl}] $gate_bottom [expr {$x + $gr}] $pin_top
-        pin $gate_net metal3 [expr {$x + $gl}] [expr {$pin_top - 0.42}] [expr {$x + $gr}] $pin_top
+        paint_box metal3 [expr {$x + $gate_left}] $gate_bottom [expr {$x + $gate_right}] $pin_top
+        pin $gate_net metal3 [expr {$x + $gate_left}] [expr {$pin_top - 0.42}] [expr {$x + $gate_right}] $pin_top
     }
     incr column
 }
-set right_edge [expr {($columns - 1) * $pitch + 1.5}]
+set right_edge [expr {($column - 1) * $pitch + 1.5}]
 
-# Vias from the column lanes onto the top tracks
-set column 0
-foreach cell $placement {
-    set x [expr {$column * $pitch}]
-    lassign [connections $cell] switch_net resistor_net gate_net
-    set drain_centre [expr {$x - 0.45}]
-    set gate_centre [expr {$x + 0.31}]
-    if {$switch_net eq "VREF"} {
-        set y [expr {[lindex $vref_band 1] - 0.5}]
-        paint_box via2 [expr {$drain_centre - 0.16}] [expr {$y - 0.16}] [expr {$drain_centre + 0.16}] [expr {$y + 0.16}]
-    } elseif {$switch_net eq "AVSS"} {
-        set y [expr {[lindex $avss_band 1] - 0.5}]
-        paint_box via2 [expr {$drain_centre - 0.16}] [expr {$y - 0.16}] [expr {$drain_centre + 0.16}] [expr {$y + 0.16}]
-    }
-    if {$cell eq "D"} {
-        set y [expr {[lindex $avss_band 1] - 0.5}]
-        paint_box via2 [expr {$gate_centre - 0.16}] [expr {$y - 0.16}] [expr {$gate_centre + 0.16}] [expr {$y + 0.16}]
-    } elseif {$gate_net eq "ON"} {
-        set y [expr {([lindex $on_track 0] + [lindex $on_track 1]) / 2.0}]
-        paint_box via2 [expr {$gate_centre - 0.16}] [expr {$y - 0.16}] [expr {$gate_centre + 0.16}] [expr {$y + 0.16}]
-    }
-    incr column
-}
-
-# Draw the VREF and AVSS bands and the ON track on metal2
+# Draw the VREF and AVSS bands and the ON track on metal2, ports at the left edge
 paint_box metal2 $band_left [lindex $vref_band 0] $right_edge [lindex $vref_band 1]
 paint_box metal2 $band_left [lindex $avss_band 0] $right_edge [lindex $avss_band 1]
-set on_left [expr {$band_left}]
 set on_right [expr {[lindex [lsort -real $on_columns] end] + 0.8}]
-paint_box metal2 $on_left [lindex $on_track 0] $on_right [lindex $on_track 1]
+paint_box metal2 $band_left [lindex $on_track 0] $on_right [lindex $on_track 1]
 pin VREF metal2 $band_left [lindex $vref_band 0] [expr {$band_left + 2.0}] [lindex $vref_band 1]
 pin AVSS metal2 $band_left [lindex $avss_band 0] [expr {$band_left + 2.0}] [lindex $avss_band 1]
-pin ON metal2 $on_left [lindex $on_track 0] [expr {$on_left + 2.0}] [lindex $on_track 1]
+pin ON metal2 $band_left [lindex $on_track 0] [expr {$band_left + 2.0}] [lindex $on_track 1]
 
 # Assign the channel nets to tracks, left edge first
 set spans {}
@@ -215,7 +199,8 @@ dict for {net taps} $bottom_nets {
         lappend xs [lindex $tap 0]
     }
     set xs [lsort -real $xs]
-    lappend spans [list $net [expr {[lindex $xs 0] - 0.8}] [expr {[lindex $xs end] + 0.8}]]
+    set left [expr {$net eq "LOUT" ? $band_left : [lindex $xs 0] - 0.8}]
+    lappend spans [list $net $left [expr {[lindex $xs end] + 0.8}]]
 }
 set spans [lsort -real -index 1 $spans]
 set track_ends {}
@@ -245,25 +230,20 @@ foreach span $spans {
     set top [expr {$track_top - $track * $track_pitch}]
     set bottom [expr {$top - $track_width}]
     if {$net eq "LOUT"} {
-        set left [expr {min($left, $band_left)}]
         pin LOUT metal2 $left $bottom [expr {$left + 2.0}] $top
     }
     paint_box metal2 $left $bottom $right $top
     foreach tap [dict get $bottom_nets $net] {
         lassign $tap x end
         if {$end eq "drain"} {
-            set lane_left [expr {$x - 0.66}]
-            set lane_right [expr {$x - 0.24}]
-            set lane_top [expr {$fet_y + 12.65}]
+            lassign $drain_lane lane_left lane_right
+            set upper $lane_top
         } else {
-            set lane_left [expr {$x + 0.10}]
-            set lane_right [expr {$x + 0.52}]
-            set lane_top -217.53
+            lassign $res_lane lane_left lane_right
+            set upper -217.53
         }
-        paint_box metal3 $lane_left $bottom $lane_right $lane_top
-        set centre [expr {($lane_left + $lane_right) / 2.0}]
-        set middle [expr {($top + $bottom) / 2.0}]
-        paint_box via2 [expr {$centre - 0.16}] [expr {$middle - 0.16}] [expr {$centre + 0.16}] [expr {$middle + 0.16}]
+        paint_box metal3 [expr {$x + $lane_left}] $bottom [expr {$x + $lane_right}] $upper
+        via2_at [expr {$x + ($lane_left + $lane_right) / 2.0}] [expr {($top + $bottom) / 2.0}]
     }
 }
 

@@ -11,8 +11,8 @@ ACTIVE_CELLS = 51
 LAYOUT_SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "cadrung_ladder.tcl"
 
 
-class PlacementError(ValueError):
-    """A placement table that does not hold the ladder's cells exactly once."""
+class NetlistError(ValueError):
+    """A placement table or unit netlist from which the drawn ladder cannot be typed out."""
 
 
 def read_placement(path=LAYOUT_SCRIPT):
@@ -20,7 +20,7 @@ def read_placement(path=LAYOUT_SCRIPT):
     text = Path(path).read_text()
     match = re.search(r"^set placement \{(.*?)^\}", text, re.MULTILINE | re.DOTALL)
     if not match:
-        raise PlacementError(f"{path}: no placement table")
+        raise NetlistError(f"{path}: no placement table")
     body = "\n".join(line.split("#")[0] for line in match.group(1).splitlines())
     return body.split()
 
@@ -50,7 +50,7 @@ def connections(cell):
         return "E_mid", "N0", "ON"
     if cell == "E1":
         return "AVSS", "E_mid", "ON"
-    raise PlacementError(f"unknown cell {cell!r} in the placement table")
+    raise NetlistError(f"unknown cell {cell!r} in the placement table")
 
 
 def expected_cells():
@@ -66,9 +66,9 @@ def check_placement(placement):
     if sorted(active) != sorted(expected_cells()):
         missing = sorted(set(expected_cells()) - set(active))
         doubled = sorted({cell for cell in active if active.count(cell) > 1})
-        raise PlacementError(f"placement does not hold each active cell once (missing {missing}, doubled {doubled})")
+        raise NetlistError(f"placement does not hold each active cell once (missing {missing}, doubled {doubled})")
     if len(active) != ACTIVE_CELLS:
-        raise PlacementError(f"{len(active)} active cells, expected {ACTIVE_CELLS}")
+        raise NetlistError(f"{len(active)} active cells, expected {ACTIVE_CELLS}")
 
 
 def ladder(placement):
@@ -100,15 +100,9 @@ def ladder(placement):
 
 def drawn_unit(text):
     """The unit's netlist without its estimated wire load, which extraction replaces once drawn."""
-    kept = []
-    dropped = 0
-    for line in text.splitlines():
-        if line[:1].upper() == "C":
-            dropped += 1
-            continue
-        kept.append(line)
-    if dropped != 1 or not any(line.startswith(".subckt cadrung_unit ") for line in kept):
-        raise PlacementError(f"expected one wire-load capacitor in cadrung_unit, found {dropped}")
+    kept = [line for line in text.splitlines() if line[:1].upper() != "C"]
+    if not any(line.startswith(".subckt cadrung_unit ") for line in kept):
+        raise NetlistError("no .subckt cadrung_unit in the unit netlist")
     return "\n".join(kept) + "\n"
 
 
@@ -116,7 +110,7 @@ def main():
     if len(sys.argv) == 4 and sys.argv[1] == "--drawn-unit":
         try:
             text = drawn_unit(Path(sys.argv[2]).read_text())
-        except (OSError, PlacementError) as error:
+        except (OSError, NetlistError) as error:
             sys.exit(f"gen_ladder: {error}")
         Path(sys.argv[3]).write_text(text)
         print(f"gen_ladder: cadrung_unit without its wire load written to {sys.argv[3]}")
@@ -125,7 +119,7 @@ def main():
     try:
         placement = read_placement()
         check_placement(placement)
-    except (OSError, PlacementError) as error:
+    except (OSError, NetlistError) as error:
         sys.exit(f"gen_ladder: {error}")
     text, dummies = ladder(placement)
     with open(output, "w") as handle:
