@@ -9,6 +9,7 @@ import sys
 # host and make the small block solves below hundreds of times slower.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
+import klayout.db as db  # noqa: E402
 import numpy  # noqa: E402
 
 # SKY130 GDS layers: (drawing, label, pin) of each metal and the cuts that land on it
@@ -139,8 +140,6 @@ def solve_grid(mask, port, taps):
 
 def bus_resistance(gds_path, net, metal="met2", sheet=0.125, pixel=0.25):
     """Largest resistance in Ohm from the port labelled net to any via landing on its bus."""
-    import klayout.db as db
-
     if not os.path.isfile(gds_path):
         raise BusError(f"no layout {gds_path}")
     layout = db.Layout()

@@ -153,3 +153,27 @@ def test_bus_capacitance_needs_the_ports(tmp_path):
         bus.bus_capacitance(str(path), ["VREF", "AVSS"])
     with pytest.raises(bus.BusError, match="cannot read"):
         bus.bus_capacitance(str(tmp_path / "absent.spice"), ["VREF"])
+
+
+def test_worse_bus_is_reported_either_way(tmp_path, capsys):
+    print("bus: a 40 um AVSS bar and a 100 um VREF bar, named in both orders")
+    layout = db.Layout()
+    layout.dbu = 1.0 / MICRON
+    top = layout.create_cell("top")
+    metal, pin, label, cut = (layout.layer(69, 20), layout.layer(69, 16), layout.layer(69, 5), layout.layer(69, 44))
+    for name, length, y in (("VREF", 100, 0), ("AVSS", 40, 20)):
+        top.shapes(metal).insert(db.Box(0, um(y), um(length), um(y + 10)))
+        top.shapes(pin).insert(db.Box(0, um(y), um(1), um(y + 10)))
+        top.shapes(label).insert(db.Text(name, db.Trans(db.Vector(um(0.5), um(y + 5)))))
+        top.shapes(cut).insert(db.Box(um(length - 1), um(y), um(length), um(y + 10)))
+    gds = str(tmp_path / "two.gds")
+    layout.write(gds)
+    tech = tmp_path / "kit.tech"
+    tech.write_text(" variants (hrhc),(hrlc)\n resist (allm2)/metal2 125\n")
+
+    for nets in (["VREF", "AVSS"], ["AVSS", "VREF"]):
+        arguments = [gds, "--tech", str(tech)] + [word for net in nets for word in ("--net", net)]
+        assert bus.main(arguments) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        assert float(printed["bus_ohm"]) == pytest.approx(9.8 * SHEET, rel=0.01)
+        assert float(printed["avss_ohm"]) == pytest.approx(3.8 * SHEET, rel=0.02)
