@@ -10,6 +10,8 @@ SEED ?= 7
 SAMPLES ?= 30
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LADDER_GDS := build/layout/cadrung_ladder.gds
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -36,7 +38,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 		-o $(@D) $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@grep -q "^\.subckt $* " $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
 
-spice/cadrung_ladder.spice: spice/gen_ladder.py
+spice/cadrung_ladder.spice: spice/gen_ladder.py layout/cadrung_ladder.tcl
 	$(PYTHON) spice/gen_ladder.py $@
 
 # Synthesise the logic to kit cells
@@ -49,19 +51,19 @@ build/logic/cadrung_logic.spice: rtl/cadrung_logic.sv flow/synth.tcl flow/verilo
 	$(PYTHON) flow/verilog_to_spice.py $(@D)/cadrung_logic.v $(CELLS_SPICE) $@ --ports "$(LOGIC_PORTS)"
 
 # Run every bench at one corner
-sim: netlists logic
+sim: netlists logic layout
 	@if [ -z "$(TEMP_$(CORNER))" ]; then echo "make sim: unknown corner '$(CORNER)', use tt, ss or ff"; exit 2; fi
 	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
 # Mismatch on the ladder, one fixed draw of samples
-mc: netlists logic
+mc: netlists logic layout
 	signoff sim $(CONFIG) static --corner tt --samples $(SAMPLES) --seed $(SEED)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration side by side, then print each log in turn
-check: netlists logic test
+check: netlists logic layout test
 	@mkdir -p build/check
 	@status=0; pids=""; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
@@ -74,10 +76,21 @@ check: netlists logic test
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Run the corners that CI does not take, once
-crossings: netlists logic
+crossings: netlists logic layout
 	signoff run crossings/cadrung_crossings.toml
 
-layout model datasheet:
+# Draw the ladder unit array
+layout: $(LADDER_GDS)
+
+$(LADDER_GDS): layout/cadrung_ladder.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "draw cadrung_ladder"
+	@LADDER_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/cadrung_ladder.tcl < /dev/null > $(@D)/magic.log 2>&1 || { cat $(@D)/magic.log; exit 1; }
+	@grep "^cadrung_ladder:" $(@D)/magic.log
+	@test -s $@ || { cat $(@D)/magic.log; echo "make layout: magic wrote no $@"; exit 1; }
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
