@@ -6,28 +6,21 @@
 * Power-down shifter
 Xpd PD PD_AV PD_AVB DVDD AVDD AVSS cadrung_pdshifter
 
-* Thermometer leg shifters and drivers
+* Thermometer leg shifters and delayed drivers
 Xst6 t_6 st6_out st6_outb PD_AV DVDD AVDD AVSS cadrung_shifter
-Xdr_t6_ref st6_outb SR_6 AVDD AVSS cadrung_driver
-Xdr_t6_gnd st6_out SG_6 AVDD AVSS cadrung_driver
+Xdr_t6 st6_out SR_6 SG_6 AVDD AVSS cadrung_legdriver
 Xst5 t_5 st5_out st5_outb PD_AV DVDD AVDD AVSS cadrung_shifter
-Xdr_t5_ref st5_outb SR_5 AVDD AVSS cadrung_driver
-Xdr_t5_gnd st5_out SG_5 AVDD AVSS cadrung_driver
+Xdr_t5 st5_out SR_5 SG_5 AVDD AVSS cadrung_legdriver
 Xst4 t_4 st4_out st4_outb PD_AV DVDD AVDD AVSS cadrung_shifter
-Xdr_t4_ref st4_outb SR_4 AVDD AVSS cadrung_driver
-Xdr_t4_gnd st4_out SG_4 AVDD AVSS cadrung_driver
+Xdr_t4 st4_out SR_4 SG_4 AVDD AVSS cadrung_legdriver
 Xst3 t_3 st3_out st3_outb PD_AV DVDD AVDD AVSS cadrung_shifter
-Xdr_t3_ref st3_outb SR_3 AVDD AVSS cadrung_driver
-Xdr_t3_gnd st3_out SG_3 AVDD AVSS cadrung_driver
+Xdr_t3 st3_out SR_3 SG_3 AVDD AVSS cadrung_legdriver
 Xst2 t_2 st2_out st2_outb PD_AV DVDD AVDD AVSS cadrung_shifter
-Xdr_t2_ref st2_outb SR_2 AVDD AVSS cadrung_driver
-Xdr_t2_gnd st2_out SG_2 AVDD AVSS cadrung_driver
+Xdr_t2 st2_out SR_2 SG_2 AVDD AVSS cadrung_legdriver
 Xst1 t_1 st1_out st1_outb PD_AV DVDD AVDD AVSS cadrung_shifter
-Xdr_t1_ref st1_outb SR_1 AVDD AVSS cadrung_driver
-Xdr_t1_gnd st1_out SG_1 AVDD AVSS cadrung_driver
+Xdr_t1 st1_out SR_1 SG_1 AVDD AVSS cadrung_legdriver
 Xst0 t_0 st0_out st0_outb PD_AV DVDD AVDD AVSS cadrung_shifter
-Xdr_t0_ref st0_outb SR_0 AVDD AVSS cadrung_driver
-Xdr_t0_gnd st0_out SG_0 AVDD AVSS cadrung_driver
+Xdr_t0 st0_out SR_0 SG_0 AVDD AVSS cadrung_legdriver
 
 * Binary leg shifters and drivers
 Xsb6 b_6 sb6_out sb6_outb PD_AV DVDD AVDD AVSS cadrung_shifter
