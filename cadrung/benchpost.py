@@ -1,10 +1,10 @@
-"""Post step of the cadrung benches: operating-point check and linearity."""
+"""Post step of the cadrung benches: operating-point check, linearity and carry glitch."""
 
 import argparse
 import os
 import sys
 
-from cadrung import linearity
+from cadrung import glitch, linearity
 
 FALLBACK = "Transient op started"
 
@@ -30,6 +30,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     parser.add_argument("--transfer", help="transfer file in the run folder, for INL and DNL")
+    parser.add_argument("--glitch", help="output record in the run folder, for the major-carry glitch")
     args = parser.parse_args(argv)
 
     try:
@@ -38,9 +39,12 @@ def main(argv=None):
     except RunLogError as error:
         print(f"benchpost: {error}", file=sys.stderr)
         return 1
+    status = 0
     if args.transfer:
-        return linearity.main([os.path.join(args.dir, args.transfer)])
-    return 0
+        status = linearity.main([os.path.join(args.dir, args.transfer)]) or status
+    if args.glitch:
+        status = glitch.main([args.glitch, "--dir", args.dir]) or status
+    return status
 
 
 if __name__ == "__main__":
