@@ -23,21 +23,21 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=AVSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=AVSS}
 T {light load on the shifter, drives the line's 60 fF input} -60 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -60 0 0 {name=R1 W=1.41 L=372 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -60 0 0 {name=R1 W=1.41 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -90 0 0 {name=l9 lab=AB}
 C {lab_pin.sym} 300 -30 0 0 {name=l10 lab=LINE1}
 C {lab_pin.sym} 280 -60 0 0 {name=l11 lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -60 0 0 {name=R2 W=1.41 L=372 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -60 0 0 {name=R2 W=1.41 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 -90 0 0 {name=l12 lab=LINE1}
 C {lab_pin.sym} 420 -30 0 0 {name=l13 lab=TAP}
 C {lab_pin.sym} 400 -60 0 0 {name=l14 lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 540 -60 0 0 {name=R3 W=1.41 L=500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 -60 0 0 {name=R3 W=1.41 L=600 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 540 -90 0 0 {name=l15 lab=TAP}
 C {lab_pin.sym} 540 -30 0 0 {name=l16 lab=END}
 C {lab_pin.sym} 520 -60 0 0 {name=l17 lab=AVSS}
 T {delay line in the ladder unit's poly, W=1.41: its own body capacitance sets the delay,} 280 -180 0 0 0.2 0.2 {}
 T {so it tracks the binary section's R x C over corners and temperature} 280 -160 0 0 0.2 0.2 {}
-T {A to the ladder gates at tt: about 19 ns to turn the leg on (TAP), 26 ns to turn it off (END)} 280 -140 0 0 0.2 0.2 {}
+T {tap at 300 um and end at 900 um, matched to the binary section of the extracted ladder at tt, ss and ff} 280 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
