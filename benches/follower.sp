@@ -19,7 +19,7 @@ Vinput source 0 0.6
 Rsource source inp 50k
 
 * close the follower and load it
-Xbuffer inp out out enable pbias nbias avdd_buffer 0 cadrung_buffer
+Xbuffer inp out out enable 0 pbias nbias avdd_buffer 0 cadrung_buffer
 Cload out 0 5p
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14

@@ -1,6 +1,7 @@
 cadrung full-scale step settling, both directions
 
 .param t_release=1u
+.csparam t_release={t_release}
 .param t_up=16u
 .param t_down=26u
 .csparam t_up={t_up}
@@ -49,6 +50,11 @@ if (ready_end lt dvdd_level / 2) or (abs(guard_error_lsb) gt 8) or (v_low / lsb 
   echo "guard failed: READY, output level or AVDD current out of range"
   quit 1
 end
+
+* Take the wake-up peak at code 0 above its settled level
+meas tran wake_peak max v(VOUT) from=$&t_release to=$&t_up
+let kick_lsb = (wake_peak - v_low) / lsb
+print kick_lsb
 
 * Last exit from the 0.5 LSB band after each step
 let band_high = v_high - lsb / 2

@@ -66,7 +66,7 @@ Xladder VREF AVSS LOUT ON
 * Filter, bias, buffer and clamp
 Xdeglitch LOUT VIN AVSS cadrung_deglitch
 Xbias EN_BIAS_AV PBIAS NBIAS AVDD AVSS cadrung_bias
-Xbuffer VIN VFB VOUT EN_BUF_AV PBIAS NBIAS AVDD AVSS cadrung_buffer
+Xbuffer VIN VFB VOUT EN_BUF_AV CLAMP_AV PBIAS NBIAS AVDD AVSS cadrung_buffer
 Xclamp VOUT CLAMP_AV AVSS cadrung_clamp
 
 * Wire load estimates

@@ -17,6 +17,7 @@ T {M40, M41: minimum inverter for ENB} -800 -260 0 0 0.2 0.2 {}
 T {M42 to M44: small parks, tail, stage1 and mirror to AVSS when off} -800 250 0 0 0.2 0.2 {}
 T {M45: small park, tail_supply to AVDD when off} -500 -260 0 0 0.2 0.2 {}
 T {M46 parks pullup at AVSS, where the clamp holds OUT, so the enable puts no charge on OUT} -340 -120 0 0 0.2 0.2 {}
+T {M47 grounds the mirror while the output is clamped, so stage1 rests at its top and the output NMOS sinks the pull-up beside the clamp. At release VOUT then rises from below.} -340 380 0 0 0.2 0.2 {}
 T {wire load estimates} 1200 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 L=7 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -201,6 +202,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -340 -200 0 0 {name=M46 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -320 300 0 0 {name=M47 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -426,6 +431,10 @@ C {lab_pin.sym} 2100 -30 0 0 {name=l208 lab=INP}
 C {lab_pin.sym} 2100 30 0 0 {name=l209 lab=AVSS}
 C {lab_pin.sym} 2200 -30 0 0 {name=l210 lab=INN}
 C {lab_pin.sym} 2200 30 0 0 {name=l211 lab=AVSS}
+C {lab_pin.sym} -300 270 0 0 {name=l212 lab=mirror}
+C {lab_pin.sym} -300 330 0 0 {name=l213 lab=AVSS}
+C {lab_pin.sym} -340 300 0 0 {name=l214 lab=CLAMP}
+C {lab_pin.sym} -300 300 0 0 {name=l215 lab=AVSS}
 C {ipin.sym} -1200 -500 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1200 -480 0 0 {name=p2 lab=INN}
 C {opin.sym} -1200 -460 0 0 {name=p3 lab=OUT}
@@ -434,3 +443,4 @@ C {ipin.sym} -1200 -420 0 0 {name=p5 lab=PBIAS}
 C {ipin.sym} -1200 -400 0 0 {name=p6 lab=NBIAS}
 C {iopin.sym} -1200 -380 0 0 {name=p7 lab=AVDD}
 C {iopin.sym} -1200 -360 0 0 {name=p8 lab=AVSS}
+C {ipin.sym} -1200 -340 0 0 {name=p9 lab=CLAMP}
