@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {224 um2 each for offset, W doubled with the tail current to keep Vov and the tail headroom at 1.2 V in} 0 -260 0 0 0.2 0.2 {}
-T {two units of M32 at twice the current, so stage1 idles at the gate of M32 to M39} 0 50 0 0 0.2 0.2 {}
-T {M5 to M9, M48 to M52: ten PBIAS units, 20 uA tail for the first-stage current that sets the settling near AVSS} 0 -560 0 0 0.2 0.2 {}
-T {enable switch, 15 mV at 20 uA} 800 -560 0 0 0.2 0.2 {}
+T {112 um2 each for offset, Vov near 0.2 V for the slew at ss} 0 -260 0 0 0.2 0.2 {}
+T {same unit as M32 to M39, so stage1 idles at their gate} 0 50 0 0 0.2 0.2 {}
+T {M5 to M9: five PBIAS units, 10 uA tail} 0 -560 0 0 0.2 0.2 {}
+T {enable switch, 15 mV at 10 uA} 800 -560 0 0 0.2 0.2 {}
 T {M11 to M30: twenty PBIAS units for 40 uA, under the clamp's 60 uA at ff} 0 -1060 0 0 0.2 0.2 {}
 T {enable switch, small to limit the charge put on OUT at enable} 1700 -1060 0 0 0.2 0.2 {}
 T {M32 to M39: eight units of M3 for 40 uA, W/L 20 keeps Vdsat under 0.15 V at ff} 500 250 0 0 0.2 0.2 {}
@@ -17,21 +17,21 @@ T {M40, M41: minimum inverter for ENB} -800 -260 0 0 0.2 0.2 {}
 T {M42 to M44: small parks, tail, stage1 and mirror to AVSS when off} -800 250 0 0 0.2 0.2 {}
 T {M45: small park, tail_supply to AVDD when off} -500 -260 0 0 0.2 0.2 {}
 T {M46 parks pullup at AVSS, where the clamp holds OUT, so the enable puts no charge on OUT} -340 -120 0 0 0.2 0.2 {}
-T {M47: small, like the parks. It grounds the mirror while OUT is clamped, so stage1 rests at its top and the output NMOS sinks the pull-up beside the clamp. VOUT then rises from below at release.} -340 380 0 0 0.2 0.2 {}
+T {M47 grounds the mirror while the output is clamped, so stage1 rests at its top and the output NMOS sinks the pull-up beside the clamp. At release VOUT then rises from below.} -340 380 0 0 0.2 0.2 {}
 T {wire load estimates} 1200 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 L=7 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 L=7 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=M2 L=7 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=M2 L=7 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M3 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M3 L=2 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M4 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M4 L=2 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -55,7 +55,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -500 0 0 {name=M9 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -500 0 0 {name=M10 L=0.5 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -500 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -209,26 +209,6 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} -320 300 0 0 {name=M47 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=M48 L=4 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 -400 0 0 {name=M49 L=4 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 -400 0 0 {name=M50 L=4 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -400 0 0 {name=M51 L=4 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -400 0 0 {name=M52 L=4 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {capa.sym} 1200 0 0 0 {name=C2 value=10f m=1}
 C {capa.sym} 1300 0 0 0 {name=C3 value=5f m=1}
 C {capa.sym} 1400 0 0 0 {name=C4 value=10f m=1}
@@ -455,26 +435,6 @@ C {lab_pin.sym} -300 270 0 0 {name=l212 lab=mirror}
 C {lab_pin.sym} -300 330 0 0 {name=l213 lab=AVSS}
 C {lab_pin.sym} -340 300 0 0 {name=l214 lab=CLAMP}
 C {lab_pin.sym} -300 300 0 0 {name=l215 lab=AVSS}
-C {lab_pin.sym} 20 -370 0 0 {name=l216 lab=tail_supply}
-C {lab_pin.sym} 20 -430 0 0 {name=l217 lab=AVDD}
-C {lab_pin.sym} -20 -400 0 0 {name=l218 lab=PBIAS}
-C {lab_pin.sym} 20 -400 0 0 {name=l219 lab=AVDD}
-C {lab_pin.sym} 180 -370 0 0 {name=l220 lab=tail_supply}
-C {lab_pin.sym} 180 -430 0 0 {name=l221 lab=AVDD}
-C {lab_pin.sym} 140 -400 0 0 {name=l222 lab=PBIAS}
-C {lab_pin.sym} 180 -400 0 0 {name=l223 lab=AVDD}
-C {lab_pin.sym} 340 -370 0 0 {name=l224 lab=tail_supply}
-C {lab_pin.sym} 340 -430 0 0 {name=l225 lab=AVDD}
-C {lab_pin.sym} 300 -400 0 0 {name=l226 lab=PBIAS}
-C {lab_pin.sym} 340 -400 0 0 {name=l227 lab=AVDD}
-C {lab_pin.sym} 500 -370 0 0 {name=l228 lab=tail_supply}
-C {lab_pin.sym} 500 -430 0 0 {name=l229 lab=AVDD}
-C {lab_pin.sym} 460 -400 0 0 {name=l230 lab=PBIAS}
-C {lab_pin.sym} 500 -400 0 0 {name=l231 lab=AVDD}
-C {lab_pin.sym} 660 -370 0 0 {name=l232 lab=tail_supply}
-C {lab_pin.sym} 660 -430 0 0 {name=l233 lab=AVDD}
-C {lab_pin.sym} 620 -400 0 0 {name=l234 lab=PBIAS}
-C {lab_pin.sym} 660 -400 0 0 {name=l235 lab=AVDD}
 C {ipin.sym} -1200 -500 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1200 -480 0 0 {name=p2 lab=INN}
 C {opin.sym} -1200 -460 0 0 {name=p3 lab=OUT}
