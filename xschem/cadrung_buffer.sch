@@ -17,7 +17,7 @@ T {M40, M41: minimum inverter for ENB} -800 -260 0 0 0.2 0.2 {}
 T {M42 to M44: small parks, tail, stage1 and mirror to AVSS when off} -800 250 0 0 0.2 0.2 {}
 T {M45: small park, tail_supply to AVDD when off} -500 -260 0 0 0.2 0.2 {}
 T {M46 parks pullup at AVSS, where the clamp holds OUT, so the enable puts no charge on OUT} -340 -120 0 0 0.2 0.2 {}
-T {M47 grounds the mirror while the output is clamped, so stage1 rests at its top and the output NMOS sinks the pull-up beside the clamp. At release VOUT then rises from below.} -340 380 0 0 0.2 0.2 {}
+T {M47: small, like the parks. It grounds the mirror while OUT is clamped, so stage1 rests at its top and the output NMOS sinks the pull-up beside the clamp. VOUT then rises from below at release.} -340 380 0 0 0.2 0.2 {}
 T {wire load estimates} 1200 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 L=7 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
