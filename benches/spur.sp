@@ -6,27 +6,37 @@ cadrung output spur at code 512 under DVDD ripple
 .include benches/macro_fixture.spi
 .include benches/code_static.spi
 
+* Package returns of 1 nH and 0.2 Ohm from each ground to one board ground, with the substrate between
+* the two grounds, so that DVDD's ripple current has a shared path into the analog ground
+* The 50 Ohm across each lead stands for its loss at high frequency, and damps the lead against the die.
+Ravss_package AVSS avss_bond 0.2
+Lavss_package avss_bond 0 1n
+Ravss_loss avss_bond 0 50
+Rdvss_package DVSS dvss_bond 0.2
+Ldvss_package dvss_bond 0 1n
+Rdvss_loss dvss_bond 0 50
+Rsubstrate AVSS DVSS 100
+
 * DVDD with 100 mV of square ripple at 1 MHz, 5 ns edges
 Vdvdd dvdd_source 0 PULSE({dvdd - 0.05} {dvdd + 0.05} 0 5n 5n 495n 1u)
 Rdvdd dvdd_source DVDD 0.5
 Vavdd avdd_source 0 {vdd}
 Ravdd avdd_source AVDD 0.5
 
-.options reltol=1e-5
+* The spur is a few microvolts, so the absolute tolerance is set well below it
+.options reltol=1e-5 vntol=1e-7
 .save v(VOUT) v(READY) i(Vavdd)
-.tran 2n 29u
+.tran 2n 23u
 
 .control
 run
 let lsb = vref_level / 1024
 
-* Four ripple periods from 10 us after READY
+* Four ripple periods from 4 us after READY
 meas tran t_ready when v(READY)=$&dvdd_level/2 rise=1
-let t_from = t_ready + 10u
+let t_from = t_ready + 4u
 let t_to = t_from + 4u
 meas tran v_mean avg v(VOUT) from=$&t_from to=$&t_to
-meas tran v_high max v(VOUT) from=$&t_from to=$&t_to
-meas tran v_low min v(VOUT) from=$&t_from to=$&t_to
 meas tran ready_end find v(READY) at=$&t_to
 meas tran i_avdd avg i(Vavdd) from=$&t_from to=$&t_to
 
@@ -40,12 +50,24 @@ if (ready_end lt dvdd_level / 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 
   quit 1
 end
 
-let spur_high = (v_high - v_mean) / lsb
-let spur_low = (v_mean - v_low) / lsb
-let spur_lsb = spur_high
-if spur_low gt spur_high
-  let spur_lsb = spur_low
-end
+* Keep the window for the resampled plot, whose vectors are its own
+set window_start = "$&t_from"
+set lsb_volts = "$&lsb"
+
+* Take the 1 MHz part apart from the slow drift
+* The drift is the change of the mean from the first ripple period to the last, and the periodic part is
+* the drift-free output averaged over the four periods.
+linearize v(VOUT)
+let period = 1u
+let points = floor(period / (time[1] - time[0]) + 0.5)
+let first = floor(($window_start - time[0]) / (time[1] - time[0]) + 0.5)
+let last = first + points - 1
+let drift = (mean(v(VOUT)[first + 3 * points, last + 3 * points]) - mean(v(VOUT)[first, last])) / (3 * period)
+let flat = v(VOUT) - drift * (time - time[first])
+let periodic = (flat[first, last] + flat[first + points, last + points] + flat[first + 2 * points, last + 2 * points] + flat[first + 3 * points, last + 3 * points]) / 4
+let drift_lsb_per_us = drift * 1e-6 / $lsb_volts
+let spur_lsb = vecmax(abs(periodic - mean(periodic))) / $lsb_volts
+print drift_lsb_per_us
 print spur_lsb
 
 * Report the CPU time against the budget

@@ -110,3 +110,49 @@ one second, so each code starts from the last one and the capacitors add at most
 the DC sweep within 1.6e-5 LSB at every code, and the run takes 14 s at tt and 23 s at ss (``signoff sim``).
 At ff ngspice still rejects the step into about 190 of the 896 codes and recovers through short steps, so the
 run takes 140 s there, which stays over the budget.
+
+Output kick at clamp release
+----------------------------
+
+The clamp held VOUT at AVSS while the enabled buffer's loop sat saturated, with the first stage near 0.3 V and the
+output NMOS off. At release the second stage's 40 uA pull-up charged the 5 pF freely, and VOUT reached 0.53 V at
+tt and 0.67 V at ss before the loop took over, 447 LSB above the final level at code 0. While the clamp is on, a
+small NMOS in ``cadrung_buffer`` now grounds the first stage's mirror, so the first stage rests at its top, the
+output NMOS sinks the pull-up current beside the clamp, and at release VOUT rises from below. The ``wakeup_kick``
+row holds the peak above the final level at code 0, and the function bench prints it at code 128.
+
+Faster first stage overshooting at release
+------------------------------------------
+
+Doubling the first stage's current and pair width met the settling stretch at ss (4.60 us against 6.36 us),
+but near full scale the faster stage let the output run past VIN at the pull-up rate after release, 62 LSB above
+final at code 1023 and ff. The change was reverted, and the settling stretch stays unmet at ss.
+
+Major-carry glitch through the deglitch filter
+----------------------------------------------
+
+At the carries 127/128 and 511/512 a thermometer leg reached LOUT 20 to 25 ns before the binary section's change
+had crossed its chain of arms and node capacitances. LOUT moved by 24 to 35 LSB for about 40 ns, and the filter
+spread that but kept its area, so VOUT moved by 6 to 8.5 LSB. Each thermometer leg is now driven by
+``cadrung_legdriver``, which turns the leg on as its input reaches a tap of a poly delay line and off as it
+reaches the line's end. A single delay for both edges left 1.7 to 2.5 LSB, a make-before-break order inside the
+leg gave a share that moved with the code, and a delay built from MIM capacitors drifted apart from the ladder's
+poly over corners. The poly line brings the glitch to about 1.1 to 1.3 LSB (``function`` bench), short of the
+1 LSB row, because the binary section's response has a fast part and a slow tail that one delay cannot match.
+
+Leg delay tuned on estimated wire loads
+---------------------------------------
+
+The leg drivers' delay lines were first matched to the ladder with its estimated 5 to 10 fF node loads. With the
+extracted ladder in the DAC the glitch rose to 3.8 LSB at tt (``function`` bench), now with the binary section
+arriving first. The tap and end of each line were moved from 744 and 1244 um to 300 and 900 um on a core deck
+with the extracted ladder.
+
+Spur figure made of drift
+-------------------------
+
+The spur bench's figure (0.0011 LSB) was the slow drift of the ON line across its window, near the simulator's
+tolerance, with ideal grounds. The bench now returns AVSS and DVSS through a package model with the substrate
+between them, takes the drift out as the change of the mean from the first to the last ripple period, and averages
+the rest over four periods. At tt the 1 MHz part is 6.5e-5 LSB with ideal grounds and 0.0025 LSB through the
+package, and the figure moves by 1.5 % between reltol 1e-5 and 1e-6 (runs by hand of the spur deck).
