@@ -5,6 +5,10 @@ import re
 import sys
 from pathlib import Path
 
+# Take the placement table through the project's own reader
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from cadrung.gradient import PlacementError, read_placement  # noqa: E402
+
 THERMOMETER_LEGS = 7
 BINARY_BITS = 7
 ACTIVE_CELLS = 51
@@ -13,16 +17,6 @@ LAYOUT_SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "cadrung_lad
 
 class NetlistError(ValueError):
     """A placement table or unit netlist from which the drawn ladder cannot be typed out."""
-
-
-def read_placement(path=LAYOUT_SCRIPT):
-    """Return the column order of the layout script's placement table."""
-    text = Path(path).read_text()
-    match = re.search(r"^set placement \{(.*?)^\}", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise NetlistError(f"{path}: no placement table")
-    body = "\n".join(line.split("#")[0] for line in match.group(1).splitlines())
-    return body.split()
 
 
 def connections(cell):
@@ -101,9 +95,9 @@ def ladder(placement):
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "spice/cadrung_ladder.spice"
     try:
-        placement = read_placement()
+        placement = read_placement(LAYOUT_SCRIPT)
         check_placement(placement)
-    except (OSError, NetlistError) as error:
+    except (OSError, NetlistError, PlacementError) as error:
         sys.exit(f"gen_ladder: {error}")
     text, dummies = ladder(placement)
     with open(output, "w") as handle:
