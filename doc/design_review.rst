@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work began, by reading and arithmetic against the specification, the locked
-limits and the kit's models. A second reading of the plan added the last two cases below. Each row gives the
-failing case, its severity, the fix carried into the design, and the run that covers it.
+limits and the kit's models. A second reading of the plan added two cases, and a review of the first cut's
+waveforms and of the plan for the drawn ladder added the last section. Each row gives the failing case, its
+severity, the fix carried into the design, and the run that covers it.
 
 Serious findings
 ----------------
@@ -49,8 +50,8 @@ Serious findings
      - serious
      - ``cadrung_pdshifter`` falls to power-down whenever DVDD is absent, with no current in power-down, and its
        PD_AV parks every shifter. PD must stay high until both supplies are in range.
-     - pdshifter ramp run (block level). The sequencing bench at ss and ff is not built yet and is listed in
-       signoff/pending.
+     - ``sequencing`` bench at ss and ff (rows ``sequencing_current`` and ``sequencing_output``), and the
+       power-down shifter's delay in the ``shifter`` bench (row ``pdshifter_delay``)
    * - No run reaches the shifter's hardest flip (fs, -40 C, DVDD 1.62 V, AVDD 3.6 V), where a stuck segment is
        a 128 LSB error.
      - serious
@@ -85,7 +86,7 @@ Minor findings
      - datasheet
    * - A negative buffer offset can saturate the buffer while clamped.
      - A few mismatch samples of the wake-up, once, outside CI.
-     - not run yet, listed in signoff/pending
+     - five samples of the wake-up at code 0 at tt and ss, ``make crossings``
    * - The default reltol of 1e-3 is the size of the spur limit.
      - Transient benches run at reltol 1e-5.
      - every transient bench
@@ -100,7 +101,7 @@ Minor findings
      - ``inl`` row
    * - Bus resistance is not simulated by a capacitance-only extraction.
      - VREF and AVSS buses are sized by hand below 2 Ohm.
-     - not drawn yet
+     - ``ladder_bus`` row
 
 Second reading
 --------------
@@ -125,3 +126,74 @@ Second reading
      - A PMOS in ``cadrung_hold`` bypasses the filter resistor while PD_AVB is low, so ON follows AVDD in
        power-down.
      - ``wakeup_ramp`` bench
+
+Review of the first cut
+-----------------------
+
+The first cut's waveforms were read at tt and ss at low, middle and full scale, and the plan for the drawn ladder
+was read against the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - While the clamp held VOUT, the enabled buffer's first stage rested near 0.3 V with the output NMOS off,
+       so at release VOUT leapt to 0.54 V (tt) and 0.70 V (ss) at every code, 329 LSB above final at code 128.
+       The wakeup row, at code 1023, hid it below the final level.
+     - serious
+     - While the clamp is on, the buffer's first-stage mirror is grounded, so the output NMOS stays on and VOUT
+       rises from below at release.
+     - ``wakeup_kick`` row at code 0, every corner, and ``kick128_lsb`` in the ``function`` bench
+   * - At the carries 127/128 and 511/512 a thermometer leg reached LOUT before the binary section, and VOUT
+       moved 6 to 8.5 LSB through the filter.
+     - serious
+     - A delay-line driver for each thermometer leg, with separate turn-on and turn-off taps matched to the
+       extracted binary section. The peak is taken outside the band of the two settled levels on either side,
+       so an over-corrected repair still shows.
+     - ``carry_glitch`` row, unmet at about 1.1 to 1.3 LSB after three recorded attempts and listed in
+       signoff/pending
+   * - With capacitance-only extraction no run sees the buses' resistance, and a minimum-width metal1 bus
+       124 um long costs 1 LSB.
+     - serious
+     - The VREF and AVSS buses are metal2 bands sized by hand, and a command bench reads their resistance from
+       the GDS.
+     - ``ladder_bus`` row and the fault ``ladder_vref_band_narrow``
+   * - A model agreement taken over codes 128 to 1023 would miss the output floor at codes 0 to 2.
+     - serious
+     - The static bench sweeps from code 0 and prints the floor and the first usable code, and the model will be
+       compared from code 0.
+     - ``static`` bench (``floor_mv``, ``usable_code``); the model is not built yet
+   * - A slip in the ladder's schematic cannot be the model's planted fault once the extracted ladder is
+       simulated.
+     - serious
+     - The second circuit fault will be planted in the buffer, which stays schematic.
+     - not built yet, listed in signoff/pending
+   * - CI ran 1827 s against 30 minutes before the new runs, with the static bench at 170 to 254 s a run.
+     - serious
+     - The static sweep runs as a transient of one-second steps, new cases are folded into existing runs, and
+       ``make check`` runs the two configurations side by side.
+     - CI time in the README and, while over 30 minutes, in signoff/pending
+   * - The ON line is pumped about 200 mV above AVDD at clamp release and dips about 120 mV at a major carry,
+       and after a dip of AVDD to 1 V it is still 0.6 V low 10 us later.
+     - minor
+     - No change. The tail at VOUT is 0.006 LSB 4 us after a carry, and 0.29 LSB 10 us after the AVDD dip,
+       which no row covers. The bypass PMOS's gate follows AVDD down, so moving its body would not help.
+     - runs by hand at tt, recorded in the README
+   * - The spur figure was drift near the simulator's tolerance, with ideal grounds.
+     - minor
+     - The spur deck returns the grounds through a package model with the substrate between them, and takes the
+       1 MHz part apart from the drift.
+     - ``spur`` row
+   * - The output bottoms out near 7.6 mV at tt, so the lowest codes lie several LSB high.
+     - minor
+     - No change, since it lies outside the specified range. The usable range is stated.
+     - ``static`` bench (``usable_code``)
+   * - At the bias enable the AVDD current peaks at 2.4 (tt) to 3.4 (ss) times its settled value for about
+       0.35 us, and VIN kicks by 63 to 82 mV at the buffer enable.
+     - minor
+     - No change. Neither moves a row, and both end before the clamp is released.
+     - runs by hand, recorded in the README
