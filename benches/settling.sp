@@ -42,12 +42,14 @@ meas tran ready_end find v(READY) at=36u
 meas tran i_avdd avg i(Vavdd) from=$&t_a to=$&t_down
 
 * Guard the high level against its ideal
+* The untrimmed offset spreads by about 4.6 LSB (one sigma) over mismatch samples, so the high level may lie
+* up to 32 LSB from ideal, and a sleeping output or a lost segment still lies 128 LSB or more away.
 * Code 0 lies below the buffer's output range, so the low level need only fall below code 128.
 let guard_error_lsb = (v_high - 1023 * lsb) / lsb
 let iavdd_ua = -i_avdd * 1e6
 print guard_error_lsb
 print iavdd_ua
-if (ready_end lt dvdd_level / 2) or (abs(guard_error_lsb) gt 8) or (v_low / lsb gt 128) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
+if (ready_end lt dvdd_level / 2) or (abs(guard_error_lsb) gt 32) or (v_low / lsb gt 128) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
   echo "guard failed: READY, output level or AVDD current out of range"
   quit 1
 end

@@ -156,3 +156,11 @@ tolerance, with ideal grounds. The bench now returns AVSS and DVSS through a pac
 between them, takes the drift out as the change of the mean from the first to the last ripple period, and averages
 the rest over four periods. At tt the 1 MHz part is 6.5e-5 LSB with ideal grounds and 0.0025 LSB through the
 package, and the figure moves by 1.5 % between reltol 1e-5 and 1e-6 (runs by hand of the spur deck).
+
+Settling guard voiding mismatch samples
+---------------------------------------
+
+In the crossings run, five mismatch samples of the wake-up at code 0 each at tt and ss, the fifth sample at both
+corners was voided, because the settling bench held the level of code 1023 within 8 LSB of ideal and the
+untrimmed offset put it 8.4 and 8.1 LSB low. The guard now allows 32 LSB, which a sleeping output or a lost
+segment still exceeds by far.

@@ -1,23 +1,27 @@
 # cadrung
 
 cadrung is a 10-bit voltage-output DAC hard macro in SKY130 that sets the reference of a buck regulator. A
-segmented R-2R ladder of identical unit cells divides a 1.2 V reference, an RC filter removes code glitches, and
-a two-stage Miller buffer drives a 5 pF load with VOUT = VREF x CODE / 1024. A small block of 1.8 V logic decodes
-the code and runs the wake-up sequence. Everything analog runs on AVDD (3.0 to 3.6 V) in g5v0d10v5 devices.
+segmented R-2R ladder of identical unit cells divides a 1.2 V reference, an RC filter smooths each code step,
+and a two-stage Miller buffer drives a 5 pF load with VOUT = VREF x CODE / 1024. A small block of 1.8 V logic
+decodes the code and runs the wake-up sequence. Everything analog runs on AVDD (3.0 to 3.6 V) in g5v0d10v5
+devices.
 
 Every cell of the ladder is one single-finger nfet_g5v0d10v5 switch in series with one res_high_po unit of about
 100 kOhm. Every conducting path is exactly two cells, and every switched FET has its source on VREF or AVSS, so
 the switch resistance seen by a leg does not move with the code. CODE[9:7] drives seven thermometer legs and
-CODE[6:0] a 7-bit binary section, which joins the output node as an eighth 2R leg.
+CODE[6:0] a 7-bit binary section, which joins the output node as an eighth 2R leg. Each thermometer leg is
+switched through a delay line in the ladder's own poly, which turns the leg on and off about as late as a change
+of the binary section takes to reach the output node, so the major carries give a small glitch.
 
 ```
- CODE[9:0], CLK --> cadrung_logic --t[6:0], b[6:0]--> 14 shifters --> 28 drivers --> cadrung_ladder --LOUT--+
- PD ---------+----> cadrung_logic --en_bias, en_buf, unclamp--> 3 shifters --> bias, buffer, clamp          |
-             +----> cadrung_pdshifter --PD_AV--> parks every shifter                                        |
- READY <----------- cadrung_logic                                                                          |
- VREF (1.2 V) ----> cadrung_ladder      AVDD --> cadrung_hold --ON--> held-on ladder gates                 |
-                                                                                                           |
- VOUT (5 pF) <---- cadrung_clamp <---- cadrung_buffer <---- cadrung_deglitch <-----------------------------+
+ CODE[9:0], CLK --> cadrung_logic --t[6:0]--> 7 shifters --> 7 leg drivers --+--> cadrung_ladder --LOUT--+
+                                  --b[6:0]--> 7 shifters --> 14 drivers ----+                            |
+ PD ---------+----> cadrung_logic --en_bias, en_buf, unclamp--> 3 shifters --> bias, buffer, clamp         |
+             +----> cadrung_pdshifter --PD_AV--> parks every shifter                                       |
+ READY <----------- cadrung_logic                                                                         |
+ VREF (1.2 V) ----> cadrung_ladder      AVDD --> cadrung_hold --ON--> held-on ladder gates                |
+                                                                                                          |
+ VOUT (5 pF) <---- cadrung_clamp <---- cadrung_buffer <---- cadrung_deglitch <----------------------------+
 ```
 
 ## Ports
@@ -27,7 +31,7 @@ CODE[6:0] a 7-bit binary section, which joins the output node as an eighth 2R le
 | AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply and ground |
 | DVDD, DVSS | supply | 1.62 to 1.98 V | logic supply and ground |
 | VREF | input | 1.2 V | ladder reference |
-| VOUT | output | 0 to 1.2 V | buffered output, 5 pF load, held at AVSS in power-down |
+| VOUT | output | 0 to 1.2 V, within 1 LSB of the line from code 28 (34 mV) up | buffered output, 5 pF load, held at AVSS in power-down |
 | CODE[9:0] | input | DVDD | straight binary code |
 | PD | input | DVDD | power-down, active high, asynchronous |
 | CLK | input | DVDD | 4 MHz wake-up clock, may run in power-down |
@@ -37,67 +41,135 @@ Hold PD high until both supplies are within range. After PD falls, the logic ena
 the buffer 24 cycles later, releases the output clamp and applies CODE 12 cycles after that, and raises READY
 16 cycles later, 13.5 us in all at 4 MHz. The counts are parameters of `rtl/cadrung_logic.sv`.
 
+While the clamp holds VOUT at AVSS, the buffer is already enabled with its output stage held on, so at the
+release VOUT rises from AVSS towards the code's level and passes it by no more than the overshoot of a small
+step (0.29 LSB at code 128 and ff). At code 0, the start of a regulator's soft-start, VOUT rises from 0 V to its
+floor and stays below its final level throughout the wake-up. The output cannot go lower than the buffer's floor
+at code 0 (7.6 mV at tt, 13.6 mV at ff), so the lowest codes lie several LSB above the line through codes 128 and
+1023. From code 28 (34 mV) up, every code lies within 1 LSB of that line at every corner.
+
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of revision eaf730b, 1827 s on 8
-cores. It is the schematic: transistors with junction areas and estimated wire loads, and the logic as synthesised
-kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors and capacitors) and ff (3.6 V, 85 C,
-low resistors and capacitors), with DVDD at 1.8, 1.62 and 1.98 V. A dash marks a corner that the row is not judged
-at, so CI does not run it. The layout, the model and the logic flow are not built yet, and their rows stand in
-`signoff/pending`.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of revision e645cb0, 2033 s on
+8 cores. The ladder is its extracted layout (Magic, capacitance only) in every bench, the mismatch samples
+included. Every other block is its schematic, with junction areas and estimated wire loads, and the logic runs
+as synthesised kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors and capacitors)
+and ff (3.6 V, 85 C, low resistors and capacitors), with DVDD at 1.8, 1.62 and 1.98 V. A dash marks a corner
+that the row is not judged at, so CI does not run it. The model and the logic flow are not built yet, and their
+rows stand in `signoff/pending`. The sign-off table calls the rows of `signoff/cadrung.toml` met on the
+schematic, since every block but the ladder is one, while the netlist that it simulates holds the extracted
+ladder.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | INL, end-point fit over codes 128 to 1023 | 0.174 LSB | 0.187 LSB | 0.185 LSB | 1 LSB |
 | DNL | 0.033 LSB | 0.030 LSB | 0.037 LSB | 0.5 LSB |
-| INL, worst of 30 mismatch samples | 0.379 LSB | - | - | 1 LSB |
-| DNL, worst of 30 mismatch samples | 0.249 LSB | - | - | 0.5 LSB |
-| Largest settled error of ten codes written through the digital interface | 0.147 LSB | 0.159 LSB | 0.158 LSB | 1 LSB |
-| Wake-up, PD release to within 1 LSB of final at code 1023 | 10.92 us | 11.30 us | 10.57 us | 20 us |
-| Full-scale settling to 0.5 LSB, codes 0 and 1023 (stretch) | 4.48 us | 6.36 us, unmet | 2.91 us | 5 us |
+| INL, worst of 30 mismatch samples | 0.400 LSB | - | - | 1 LSB |
+| DNL, worst of 30 mismatch samples | 0.219 LSB | - | - | 0.5 LSB |
+| INL of the ladder alone (`signoff/cadrung_ladder.toml`) | 0.166 LSB | 0.183 LSB | 0.169 LSB | 1 LSB |
+| Largest settled error of ten codes written through the digital interface | 0.152 LSB | 0.192 LSB | 0.163 LSB | 1 LSB |
+| Wake-up, PD release to within 1 LSB of final at code 1023 | 10.86 us | 11.15 us | 10.53 us | 20 us |
+| Full-scale settling to 0.5 LSB, codes 0 and 1023 (stretch) | 4.49 us | 6.37 us, unmet | 2.92 us | 5 us |
 | Phase margin at 5 pF | 85.1 deg | 86.6 deg | 83.1 deg | 50 deg |
 | Bias start-up from its power-down state | 0.20 us | 0.23 us | 0.17 us | 5 us |
-| AVDD rejection at 100 kHz, midscale | 67.6 dB | 67.9 dB | 66.0 dB | 40 dB |
-| Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0011 LSB | 0.0009 LSB | 0.0012 LSB | 0.5 LSB |
+| AVDD rejection at 100 kHz, midscale | 67.2 dB | 67.5 dB | 65.7 dB | 40 dB |
+| Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0026 LSB | 0.0004 LSB | 0.0025 LSB | 0.5 LSB |
 | Active AVDD current | 54.4 uA | - | - | 200 uA |
-| Power-down current of AVDD, DVDD and VREF | - | - | 0.407 uA | 1 uA |
-| Wake-up with PD released as AVDD reaches 3.0 V (own row) | - | 11.30 us | - | 20 us |
+| Power-down current of AVDD, DVDD and VREF | - | - | 0.412 uA | 1 uA |
+| Peak of VOUT above its final level in the wake-up at code 0 (own row) | -0.03 LSB | -0.45 LSB | -0.01 LSB | 1 LSB |
+| Glitch at the major carries, outside the band of the two levels (own row) | 0.95 LSB | 1.30 LSB, unmet | 1.19 LSB, unmet | 1 LSB |
+| Wake-up with PD released as AVDD reaches 3.0 V (own row) | - | 11.15 us | - | 20 us |
+| Supply current with AVDD first and with DVDD first, PD held (own row) | - | 0.117 uA | 0.438 uA | 1 uA |
+| Largest VOUT while the supplies come up in either order (own row) | - | 1.93 mV | 1.36 mV | 10 mV |
 | Buffer follower error from its own end-point line (own row) | 0.013 LSB | 0.009 LSB | 0.021 LSB | 0.1 LSB |
 | Level shifter and driver delay, worst edge (own row) | 2.27 ns | 2.73 ns | 1.99 ns | 20 ns |
+| PD to PD_AV through the power-down shifter, worst edge (own row) | 1.69 ns | 1.86 ns | 1.56 ns | 20 ns |
+| Largest resistance of the drawn VREF and AVSS buses (own row) | 1.30 Ohm | - | - | 2 Ohm |
 
-Settling at ss misses the stretch limit on the falling step, where the buffer's output stage approaches AVSS
-with little loop gain left. The rising step settles in 2.15 us there. The offset is untrimmed. Over the 30
-mismatch samples, VOUT at code 128 lies 0.2 LSB below its ideal level on average, with a standard deviation of
-4.6 LSB (5.4 mV).
+A negative wake-up peak means that VOUT never passes its final level and is still rising from below at the end
+of the window. At code 128 the peak is 0.20 LSB at tt, 0.10 LSB at ss and 0.29 LSB at ff (`kick128_lsb` of the
+`function` bench), the ordinary overshoot of a small step.
+
+The RC filter smooths the code steps but does not remove the glitch of the major carries, 127 to 128 and 511 to
+512 in both directions. The delay lines of the thermometer legs bring it from 6 to 8.5 LSB down to 0.95 LSB at
+tt, 1.30 LSB at ss and 1.19 LSB at ff, with an impulse of 0.40, 0.76 and 0.15 nV s. The own row's limit of 1 LSB
+is missed at ss and ff, and the row stands in `signoff/pending` with its three recorded attempts.
+
+The offset is untrimmed. Over the 30 mismatch samples, VOUT at code 128 lies 0.25 LSB above its ideal level on
+average, with a standard deviation of 2.9 LSB (3.4 mV) and a range of -4.5 to 6.8 LSB. The output floor at code
+0 is 7.6 mV at tt, 3.6 mV at ss and 13.6 mV at ff, and every code from code 14, 5 and 28 up (17.5, 6.9 and 34.0
+mV) lies within 1 LSB of the end-point line. Across the mismatch samples that code lies between 7 and 18.
+
+The spur bench returns AVSS and DVSS through 1 nH and 0.2 Ohm each to one board ground, with 100 Ohm of
+substrate between them, and takes the slow drift of the output out before it reads the 1 MHz part. The
+sequencing bench raises AVDD with DVDD, PD and CLK at 0 V, then DVDD with PD high and CLK running before AVDD,
+and holds every leg at AVSS and the clamp on in both.
+
+A few behaviours were read from runs by hand at tt and ss, with the ladder's schematic, and need no row. The ON line, which holds the ladder's
+held-on gates, is pumped about 200 mV above AVDD at the clamp release and dips about 120 mV at a major carry,
+and recovers through its 11 us filter, which leaves 0.006 LSB at VOUT 4 us after a carry. After a dip of AVDD to
+1 V the ON line is pulled down through its bypass PMOS and is still 0.6 V low 10 us later, which leaves VOUT 0.29
+LSB high. At the bias enable the AVDD current peaks at 2.4 times its settled value at tt and 3.4 times at ss for
+about 0.35 us, and VIN steps by 63 to 82 mV at the buffer enable, both well before the clamp is released.
+
+## The drawn ladder
+
+`make layout` draws the ladder unit array with one Magic Tcl script, `layout/cadrung_ladder.tcl`, from the
+kit's nfet_g5v0d10v5 and res_high_po generators, and writes `build/layout/cadrung_ladder.gds`. The array is one
+row of 55 upright cells at a 2.66 um pitch, each FET above its resistor, so the FETs form one row. The 51 active
+cells are placed so that every thermometer leg has its centroid on the centre column, which also centres the
+binary section, and two dummy cells close each end. Dummy rows above and below were left out: each cell is a
+strip 0.47 mm tall, so they would triple the height and split the row of FETs, and every resistor head already
+sees the same surroundings. The VREF and AVSS buses are 18 um metal2 bands above the FETs, and LOUT and the inner
+nodes run on metal2 tracks below the resistors, so no gate line crosses LOUT. `spice/gen_ladder.py` writes the
+ladder's netlist in the drawn order from the same placement table.
+
+![Drawn ladder](doc/ladder_layout.png)
+
+| Figure | Value |
+|---|---|
+| Area | 80,555 um2 |
+| Extracted wiring | 1,946 fF |
+| VREF and AVSS bus, largest resistance from the pin to a cell | 1.30 (AVSS), 1.18 (VREF) Ohm (row limit 2 Ohm) |
+| INL change under a 1 % linear resistance gradient, drawn order | 0.046 LSB |
+| INL change under the same gradient, cells in plain left-to-right order | 0.746 LSB |
+
+The gradient figures come from `python3 -m cadrung.gradient`, a nodal solve of the ladder with the drawn
+placement. The bus figure is read from the GDS by `cadrung/bus.py` at metal2's high-corner sheet resistance from
+Magic's technology file.
 
 ## Simulation time
 
 Each bench prints its CPU time at the end of its log, beside the budget of the plan. The figures below are from
-the same CI run, at tt. The static bench runs 896 operating points. In the HSPICE compatibility mode that
-`signoff` sets for ngspice, a DC sweep of the core takes about 90 times the Newton iterations per point that it
-takes in ngspice's own mode (56475 against 626 over 251 points at one code, in a run by hand of the static deck),
-with gmin stepping at most points. The transient benches run about 12 s of CPU per simulated
-microsecond, at reltol 1e-5 with the 4 MHz clock running, and every one of them must pass the whole wake-up first.
+the same CI run, at tt unless named. The static bench steps the code once a second in a transient, because under
+the HSPICE compatibility mode that `signoff` sets for ngspice, a DC sweep solves every point from a cold start.
+The transient benches run about 12 s of CPU per simulated microsecond with the 4 MHz clock running, and every one
+of them must pass the whole wake-up first.
 
-| Bench | CPU at tt | Budget |
+| Bench | CPU in CI | Budget |
 |---|---|---|
-| static | 184 s (170 to 254 s over corners and samples) | 60 s |
-| function | 703 s | 240 s |
-| wakeup | 422 s | 180 s |
-| wakeup_ramp (ss) | 433 s | 180 s |
-| settling | 690 s | 180 s |
-| spur | 537 s | 180 s |
-| active | 375 s | 180 s |
-| powerdown (ff) | 111 s | 180 s |
-| stability, psrr | under 1 s | 20 s |
-| startup | 2.2 s | 30 s |
-| follower, shifter | under 4 s | 60 s |
+| static | 54 s at tt, 40 s at ss, 225 s at ff, 29 to 68 s a mismatch sample | 60 s |
+| function | 998 s (937 to 998 s over corners) | 240 s |
+| wakeup | 558 s (510 to 593 s) | 180 s |
+| wakeup_ramp (ss) | 577 s | 180 s |
+| settling | 808 s (731 to 849 s) | 180 s |
+| spur | 1023 s (923 to 1058 s) | 180 s |
+| active | 444 s | 180 s |
+| powerdown (ff) | 120 s | 180 s |
+| sequencing (ss, ff) | 72 s and 78 s | 60 s |
+| stability, psrr, startup, follower | under 7 s | 20 to 60 s |
+| shifter | 23 s | 60 s |
+
+CI ran 2033 s on 8 cores, 199 minutes of CPU, with both configurations side by side, against the 30 minutes
+aimed at. Every bench runs slower in CI than alone, because eight simulations share the machine (the static bench
+takes 18 s at tt alone). The transient benches are three to six times their budgets, and the cadrung
+configuration alone takes 2019 s, so the run stays over 30 minutes, and `signoff/pending` lists it.
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Yosys with read_slang, Icarus
-Verilog, Python 3 with pytest, and `signoff`, the project's sign-off command, on the path. Two commands cover
-normal use:
+You need the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Yosys with read_slang,
+Icarus Verilog, Python 3 with pytest, and `signoff`, the project's sign-off command, on the path. Two commands
+cover normal use:
 
 ```
 make sim CORNER=tt TEMP=27   # every static and transient bench at one corner
@@ -105,9 +177,10 @@ make check                   # build from source, pytest, then signoff run on ev
 ```
 
 `make sim` accepts the corners tt, ss and ff and stops with an error for any other name. `make mc SEED=7` runs the
-static bench over 30 fixed-seed mismatch samples, and `make netlists` and `make logic` build the leaf netlists and
-the synthesised logic into `build/`. `make layout`, `make model` and `make datasheet` are not built yet and exit
-with an error.
+static bench over 30 fixed-seed mismatch samples. `make netlists`, `make logic` and `make layout` build the leaf
+netlists, the synthesised logic and the ladder's GDS into `build/`. `make crossings` runs the corners that CI
+does not take, once, from `crossings/cadrung_crossings.toml`, and its figures are in the design note on
+crossings. `make model` and `make datasheet` are not built yet and exit with an error.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, which CI prints at the end of its run.
@@ -118,10 +191,12 @@ stands in `signoff/pending`, which CI prints at the end of its run.
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | ladder, core and macro netlists; the ladder is generated by `spice/gen_ladder.py` |
+| `layout/` | the ladder's Magic script, its placement search and the script that draws its picture |
 | `rtl/` | the sequencer and decoder, and its Icarus testbench |
 | `flow/` | synthesis script and the netlist writer for the logic |
 | `benches/` | ngspice testbenches and their fixtures |
-| `cadrung/` | INL and DNL arithmetic and the bench post step |
+| `cadrung/` | INL, glitch, bus and gradient arithmetic and the bench post step |
 | `tests/` | pytest tests and planted faults |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `crossings/` | the configuration of the corners run once outside CI |
+| `doc/` | design review, design failures, crossings and the layout picture |
