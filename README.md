@@ -50,8 +50,8 @@ at code 0 (7.6 mV at tt, 13.6 mV at ff), so the lowest codes lie several LSB abo
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of revision e645cb0, 2033 s on
-8 cores. The ladder is its extracted layout (Magic, capacitance only) in every bench, the mismatch samples
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of revision ebbff17, 1793 s on
+8 cores. The run of revision e645cb0 before it gave the same figures. The ladder is its extracted layout (Magic, capacitance only) in every bench, the mismatch samples
 included. Every other block is its schematic, with junction areas and estimated wire loads, and the logic runs
 as synthesised kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors and capacitors)
 and ff (3.6 V, 85 C, low resistors and capacitors), with DVDD at 1.8, 1.62 and 1.98 V. A dash marks a corner
@@ -126,6 +126,8 @@ ladder's netlist in the drawn order from the same placement table.
 
 ![Drawn ladder](doc/ladder_layout.png)
 
+The picture is drawn from the GDS by `layout/plot_ladder.py`.
+
 | Figure | Value |
 |---|---|
 | Area | 80,555 um2 |
@@ -148,22 +150,23 @@ of them must pass the whole wake-up first.
 
 | Bench | CPU in CI | Budget |
 |---|---|---|
-| static | 54 s at tt, 40 s at ss, 225 s at ff, 29 to 68 s a mismatch sample | 60 s |
-| function | 998 s (937 to 998 s over corners) | 240 s |
-| wakeup | 558 s (510 to 593 s) | 180 s |
-| wakeup_ramp (ss) | 577 s | 180 s |
-| settling | 808 s (731 to 849 s) | 180 s |
-| spur | 1023 s (923 to 1058 s) | 180 s |
-| active | 444 s | 180 s |
-| powerdown (ff) | 120 s | 180 s |
-| sequencing (ss, ff) | 72 s and 78 s | 60 s |
-| stability, psrr, startup, follower | under 7 s | 20 to 60 s |
-| shifter | 23 s | 60 s |
+| static | 32 s at tt, 38 s at ss, 191 s at ff, 23 to 47 s a mismatch sample | 60 s |
+| function | 849 s (849 to 906 s over corners) | 240 s |
+| wakeup | 423 s (423 to 435 s) | 180 s |
+| wakeup_ramp (ss) | 497 s | 180 s |
+| settling | 692 s (673 to 713 s) | 180 s |
+| spur | 933 s (870 to 933 s) | 180 s |
+| active | 413 s | 180 s |
+| powerdown (ff) | 128 s | 180 s |
+| sequencing (ss, ff) | 67 s and 86 s | 60 s |
+| stability, psrr, startup, follower | under 5 s | 20 to 60 s |
+| shifter | 21 s | 60 s |
 
-CI ran 2033 s on 8 cores, 199 minutes of CPU, with both configurations side by side, against the 30 minutes
+CI ran 1793 s on 8 cores, 192 minutes of CPU, with both configurations side by side, just inside the 30 minutes
 aimed at. Every bench runs slower in CI than alone, because eight simulations share the machine (the static bench
-takes 18 s at tt alone). The transient benches are three to six times their budgets, and the cadrung
-configuration alone takes 2019 s, so the run stays over 30 minutes, and `signoff/pending` lists it.
+takes 18 s at tt alone). The transient benches run three to five times their budgets, and the cadrung
+configuration alone takes 1783 s, so the margin is small. At ff the static bench stays over its budget, because
+ngspice rejects the step into about 190 of the codes and recovers through short steps.
 
 ## Using it
 
