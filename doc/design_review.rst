@@ -154,7 +154,7 @@ was read against the design.
      - A delay-line driver for each thermometer leg, with separate turn-on and turn-off taps matched to the
        extracted binary section. The peak is taken outside the band of the two settled levels on either side,
        so an over-corrected repair still shows.
-     - ``carry_glitch`` row, unmet at about 1.1 to 1.3 LSB after three recorded attempts and listed in
+     - ``carry_glitch`` row, unmet at 0.95 to 1.30 LSB after three recorded attempts and listed in
        signoff/pending
    * - With capacitance-only extraction no run sees the buses' resistance, and a minimum-width metal1 bus
        124 um long costs 1 LSB.

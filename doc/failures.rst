@@ -146,7 +146,8 @@ Leg delay tuned on estimated wire loads
 The leg drivers' delay lines were first matched to the ladder with its estimated 5 to 10 fF node loads. With the
 extracted ladder in the DAC the glitch rose to 3.8 LSB at tt (``function`` bench), now with the binary section
 arriving first. The tap and end of each line were moved from 744 and 1244 um to 300 and 900 um on a core deck
-with the extracted ladder.
+with the extracted ladder, which gives 0.95, 1.30 and 1.19 LSB at tt, ss and ff (clean-clone CI run of
+ebbff17).
 
 Spur figure made of drift
 -------------------------
