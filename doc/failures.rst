@@ -165,3 +165,35 @@ In the crossings run, five mismatch samples of the wake-up at code 0 each at tt 
 corners was voided, because the settling bench held the level of code 1023 within 8 LSB of ideal and the
 untrimmed offset put it 8.4 and 8.1 LSB low. The guard now allows 32 LSB, which a sleeping output or a lost
 segment still exceeds by far.
+
+Delay loaded straight on the shifter
+------------------------------------
+
+The first leg driver hung its RC delay directly on the cross-coupled shifter's output, whose weak load then
+slowed the shifter by tens of nanoseconds. An inverter now drives the delay line, and the shifter sees one small
+gate.
+
+Ideal capacitor in the unit cell
+--------------------------------
+
+LVS of the drawn ladder refused the unit's estimated 5 fF wire load, an ideal capacitor in
+``xschem/cadrung_unit.sch``. Once drawn, the unit takes its wiring from extraction, so the capacitor was removed.
+
+Metal3 area on the dummy cells
+------------------------------
+
+Magic's rules flagged the minimum metal3 area on the floating pads of the dummies' resistor feet. The pads were
+enlarged.
+
+LOUT pin stub crossing a track
+------------------------------
+
+The LOUT pin stub was first drawn after the channel tracks were assigned, so it could run into another net on
+its track. LOUT now reaches the array's left edge before the tracks are assigned.
+
+Bus solver reading high
+-----------------------
+
+The bus figure first read two parallel bars 4 % high, because current was injected evenly across a via tap. The
+taps are now tied together, as the via stacks tie them. The solve also ran about 700 times slower while OpenBLAS
+threads competed with the simulators, so both layout modules pin OpenBLAS to one thread.
