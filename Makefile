@@ -24,7 +24,7 @@ TEMP_tt := 27
 TEMP_ss := -40
 TEMP_ff := 85
 
-.PHONY: all netlists logic sim mc test check crossings layout model datasheet clean
+.PHONY: all netlists logic flow sim mc test check crossings layout model datasheet clean
 
 all: netlists logic
 
@@ -49,6 +49,10 @@ build/logic/cadrung_logic.spice: rtl/cadrung_logic.sv flow/synth.tcl flow/verilo
 	@echo "synthesise cadrung_logic"
 	@OUT=$(@D) TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -c flow/synth.tcl
 	$(PYTHON) flow/verilog_to_spice.py $(@D)/cadrung_logic.v $(CELLS_SPICE) $@ --ports "$(LOGIC_PORTS)"
+
+# Place and route the logic with the kit's stock flow
+flow: logic
+	bash flow/run_flow.sh build/flow
 
 # Run every bench at one corner
 sim: netlists logic layout
