@@ -90,8 +90,12 @@ $(LADDER_GDS): layout/cadrung_ladder.tcl
 	@grep "^cadrung_ladder:" $(@D)/magic.log
 	@test -s $@ || { cat $(@D)/magic.log; echo "make layout: magic wrote no $@"; exit 1; }
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# Build the datasheet from each configuration's signoff run, running it where build/ holds none
+datasheet: netlists logic layout
+	$(PYTHON) -m cadrung.datasheet --simulate --out doc/datasheet.md
 
 clean:
 	rm -rf build

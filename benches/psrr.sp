@@ -17,9 +17,16 @@ if (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
   echo "guard failed: output level or AVDD current out of range"
   quit 1
 end
-ac lin 1 100k 100k
-let psrr_db = -db(v(VOUT))
+ac dec 10 10 10meg
+meas ac vout_db find vdb(VOUT) at=100k
+let psrr_db = -vout_db
 print psrr_db
+
+* Write the rejection over frequency for the datasheet plot
+let psrr_curve = -db(v(VOUT))
+set wr_singlescale
+wrdata psrr.txt psrr_curve
+unset wr_singlescale
 
 * Report the CPU time against the budget
 echo "psrr: CPU budget 20 s"

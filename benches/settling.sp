@@ -88,6 +88,23 @@ if fall_us gt rise_us
 end
 print settle_us
 
+* Write the output at 10 ns steps for the datasheet plots
+* Linearize makes a new plot, so this comes after every figure is printed.
+let vout_all = v(VOUT)
+linearize vout_all
+let points = floor(36.2u / 10n + 0.5) + 1
+let wave_time = vector(points) * 10n
+let wave_vout = vector(points)
+let n = 0
+while n lt points
+  let wave_vout[n] = vout_all[5 * n]
+  let n = n + 1
+end
+setscale wave_time
+set wr_singlescale
+wrdata settling.txt wave_vout
+unset wr_singlescale
+
 * Report the CPU time against the budget
 echo "settling: CPU budget 180 s"
 rusage time
