@@ -17,6 +17,10 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Leave the ports unbuffered
+# Every cell the flow adds leaks in power-down, and the ports see only the shifters' inputs and DVDD sources.
+export DONT_BUFFER_PORTS = 1
+
 # Floorplan
 # The die is set by hand, because a utilisation figure gives a core narrower than one met4 strap pitch.
 export DIE_AREA = 0 0 80 80
