@@ -197,3 +197,18 @@ Bus solver reading high
 The bus figure first read two parallel bars 4 % high, because current was injected evenly across a via tap. The
 taps are now tied together, as the via stacks tie them. The solve also ran about 700 times slower while OpenBLAS
 threads competed with the simulators, so both layout modules pin OpenBLAS to one thread.
+
+Decoder bound counting the output delay
+---------------------------------------
+
+The first flow run reported -11.7 ns of setup slack at the slow corner. The 10 ns bound from CODE to t and b was
+written as a plain ``set_max_delay``, and OpenSTA subtracts the 20 ns output delay of the same ports from it. The
+bound is now 30 ns, so 10 ns remain for the decoder itself, and the worst setup slack is 8.1 ns.
+
+Routed logic in power-down
+--------------------------
+
+The power-down current was first judged with the synthesised netlist alone. With the routed netlist in its
+place, one run at ff gave 2.52 uA against 0.41 uA. Leaving the ports unbuffered removed 13 cells but did not
+change the figure. The clock buffers that the flow adds ahead of the synchroniser switch at 4 MHz while PD is
+high, which is the suspected cause. The item stays open.

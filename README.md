@@ -55,8 +55,8 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 included. Every other block is its schematic, with junction areas and estimated wire loads, and the logic runs
 as synthesised kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors and capacitors)
 and ff (3.6 V, 85 C, low resistors and capacitors), with DVDD at 1.8, 1.62 and 1.98 V. A dash marks a corner
-that the row is not judged at, so CI does not run it. The model and the logic flow are not built yet, and their
-rows stand in `signoff/pending`. The sign-off table calls the rows of `signoff/cadrung.toml` met on the
+that the row is not judged at, so CI does not run it. The model is not built yet, and its rows stand in
+`signoff/pending`. The sign-off table calls the rows of `signoff/cadrung.toml` met on the
 schematic, since every block but the ladder is one, while the netlist that it simulates holds the extracted
 ladder.
 
@@ -86,6 +86,8 @@ ladder.
 | PD to PD_AV through the power-down shifter, worst edge (own row) | 1.69 ns | 1.86 ns | 1.56 ns | 20 ns |
 | Largest resistance of the drawn VREF and AVSS buses (own row) | 1.30 Ohm | - | - | 2 Ohm |
 
+The logic's rows are judged once, since no process corner applies to them (see The logic below).
+
 A negative wake-up peak means that VOUT never passes its final level and is still rising from below at the end
 of the window. At code 128 the peak is 0.20 LSB at tt, 0.10 LSB at ss and 0.29 LSB at ff (`kick128_lsb` of the
 `function` bench), the ordinary overshoot of a small step.
@@ -111,6 +113,43 @@ and recovers through its 11 us filter, which leaves 0.006 LSB at VOUT 4 us after
 1 V the ON line is pulled down through its bypass PMOS and is still 0.6 V low 10 us later, which leaves VOUT 0.29
 LSB high. At the bias enable the AVDD current peaks at 2.4 times its settled value at tt and 3.4 times at ss for
 about 0.35 us, and VIN steps by 63 to 82 mV at the buffer enable, both well before the clamp is released.
+
+## The logic
+
+`rtl/cadrung_logic.sv` holds the wake-up sequencer and the decoder of the three MSBs. Its testbench,
+`rtl/cadrung_logic_tb.sv`, runs in Icarus with the kit's Verilog model of the clock gate and checks every
+output after every clock edge of the sequence, PD asserted at each edge in both clock phases, CLK stopped and
+restarted inside each step and during power-down, the clock gated after READY, and t and b for all 1024 codes.
+The reset test, `rtl/cadrung_logic_reset_tb.sv`, holds PD high while CODE and CLK take 0, 1, x and z at random
+(fixed seed) and counts every output bit that is not a known 0. Both run as the `logic` bench through
+`python3 -m cadrung.logicbench`.
+
+`make flow` places and routes the synthesised netlist with the kit's stock OpenROAD flow on sky130hd through
+`flow/run_flow.sh`, with the configuration `flow/config.mk` and the constraints `flow/cadrung_logic.sdc`. The
+flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, and the script then
+times each corner on its own with a 5 % derate and runs the antenna check and KLayout's DRC. CLK is a 4 MHz
+clock, PD is a false path because its release passes the two-stage synchroniser, and CODE to t and b is bounded
+at 10 ns inside the block, on top of a 20 ns output budget for the shifters. The same script runs as the `flow`
+bench, which prints the worst slacks of both corners and the sum of routing, DRC and antenna violations.
+
+| Row | Figure | Limit |
+|---|---|---|
+| Failed checks of the logic testbench | 0 | 0 |
+| Unknown outputs in the reset test | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5 % derate | 8.13 ns | 0 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.109 ns | 0 ns |
+| Routing, DRC and antenna violations | 0 | 0 |
+
+These figures come from the `signoff run` of `.ci/run` on a clean clone of revision 0d9a42b. The planted fault `tests/faults/logic_ready_early.patch`
+raises READY one edge early, and the logic testbench reports it as failures.
+
+The power-down current row simulates the synthesised netlist of 49 cells. The routed netlist adds 14 hold delay
+cells, 11 clock buffers (clkbuf_8) and the tap and fill cells. One run of the `powerdown` bench at ff with the
+routed netlist in its place gave 2.52 uA, against 0.41 uA with the synthesised one, so the routed cells do change
+the figure and take it over the specification's 1 uA. The kit's Liberty leakage of the added cells sums to about
+0.2 uA at ff and 100 C. The rest is most likely the clock buffers, which switch at 4 MHz in power-down because the
+synchroniser's registers take CLK ahead of the clock gate. This is not yet confirmed by a run, and it stands in
+`signoff/pending`.
 
 ## The drawn ladder
 
@@ -171,7 +210,8 @@ ngspice rejects the step into about 190 of the codes and recovers through short 
 ## Using it
 
 You need the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Yosys with read_slang,
-Icarus Verilog, Python 3 with pytest, and `signoff`, the project's sign-off command, on the path. Two commands
+Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), KLayout,
+Python 3 with pytest, NumPy and matplotlib, and `signoff`, the project's sign-off command, on the path. Two commands
 cover normal use:
 
 ```
@@ -183,7 +223,10 @@ make check                   # build from source, pytest, then signoff run on ev
 static bench over 30 fixed-seed mismatch samples. `make netlists`, `make logic` and `make layout` build the leaf
 netlists, the synthesised logic and the ladder's GDS into `build/`. `make crossings` runs the corners that CI
 does not take, once, from `crossings/cadrung_crossings.toml`, and its figures are in the design note on
-crossings. `make model` and `make datasheet` are not built yet and exit with an error.
+crossings. `make flow` places and routes the logic into `build/flow`. `make model` is not built yet and exits
+with an error. `make datasheet` runs `signoff run` on each configuration where `build/` holds none and writes
+`doc/datasheet.md` with its plots through `python3 -m cadrung.datasheet`, but it stops with an error until the
+model's run folder exists.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, which CI prints at the end of its run.
@@ -195,10 +238,10 @@ stands in `signoff/pending`, which CI prints at the end of its run.
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | ladder, core and macro netlists; the ladder is generated by `spice/gen_ladder.py` |
 | `layout/` | the ladder's Magic script, its placement search and the script that draws its picture |
-| `rtl/` | the sequencer and decoder, and its Icarus testbench |
-| `flow/` | synthesis script and the netlist writer for the logic |
+| `rtl/` | the sequencer and decoder, its Icarus testbench and its reset test |
+| `flow/` | synthesis script, netlist writer, and the OpenROAD configuration, constraints and flow script of the logic |
 | `benches/` | ngspice testbenches and their fixtures |
-| `cadrung/` | INL, glitch, bus and gradient arithmetic and the bench post step |
+| `cadrung/` | INL, glitch, bus and gradient arithmetic, the bench post step, the logic and flow benches, and the datasheet generator |
 | `tests/` | pytest tests and planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | the configuration of the corners run once outside CI |
