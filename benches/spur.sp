@@ -8,7 +8,7 @@ cadrung output spur at code 512 under DVDD ripple
 
 * Package returns of 1 nH and 0.2 Ohm from each ground to one board ground, with the substrate between
 * the two grounds, so that DVDD's ripple current has a shared path into the analog ground
-* Model each lead's high-frequency loss as 50 Ohm across it, which damps the lead against the die.
+* Model each bond wire's high-frequency loss as 50 Ohm across its inductance, which damps the wire against the die.
 Ravss_package AVSS avss_bond 0.2
 Lavss_package avss_bond 0 1n
 Ravss_loss avss_bond 0 50
