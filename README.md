@@ -144,7 +144,7 @@ These figures come from the `signoff run` of `.ci/run` on a clean clone of revis
 raises READY one edge early, and the logic testbench reports it as failures.
 
 The power-down current row simulates the synthesised netlist of 49 cells. The routed netlist adds 14 hold delay
-cells, 11 clock buffers (clkbuf_8) and the tap and fill cells. One run of the `powerdown` bench at ff with the
+cells, 11 clock buffers (clkbuf_8) and the tap and fill cells. One run of the `powerdown` bench at ff (`signoff sim`, flow settings of revision 53f1598) with the
 routed netlist in its place gave 2.52 uA, against 0.41 uA with the synthesised one, so the routed cells do change
 the figure and take it over the specification's 1 uA. The kit's Liberty leakage of the added cells sums to about
 0.2 uA at ff and 100 C. The rest is most likely the clock buffers, which switch at 4 MHz in power-down because the
