@@ -17,14 +17,14 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC_PORTS := CODE_9 CODE_8 CODE_7 CODE_6 CODE_5 CODE_4 CODE_3 CODE_2 CODE_1 CODE_0 PD CLK \
 	t_6 t_5 t_4 t_3 t_2 t_1 t_0 b_6 b_5 b_4 b_3 b_2 b_1 b_0 en_bias en_buf unclamp READY DVDD DVSS
-SIM_BENCHES := static function wakeup settling stability startup psrr spur active powerdown follower shifter sequencing
+SIM_BENCHES := static function carry carry_low wakeup settling stability startup psrr spur active powerdown follower shifter sequencing
 
 # Corner temperatures, as the locked corners give them
 TEMP_tt := 27
 TEMP_ss := -40
 TEMP_ff := 85
 
-.PHONY: all netlists logic flow sim mc test check crossings layout model datasheet clean
+.PHONY: all netlists logic codes flow sim mc test check crossings layout model datasheet clean
 
 all: netlists logic
 
@@ -69,11 +69,12 @@ test: logic
 
 # Run every configuration side by side, then print each log in turn
 check: netlists logic layout test
-	@mkdir -p build/check
+	@mkdir -p build/check build/signoff
 	@status=0; pids=""; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config, log in build/check/$$name.log"; \
+		git describe --always --dirty=+changes --abbrev=7 > build/signoff/$$name.revision; \
 		signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
@@ -83,6 +84,12 @@ check: netlists logic layout test
 # Run the corners that CI does not take, once
 crossings: netlists logic layout
 	signoff run crossings/cadrung_crossings.toml
+
+# Write the CODE pin sources of the function and carry benches
+codes: benches/function_codes.spi benches/carry_codes.spi benches/carry_low_codes.spi
+
+benches/%_codes.spi: benches/gen_codes.py
+	$(PYTHON) benches/gen_codes.py $* $@
 
 # Draw the ladder unit array
 layout: $(LADDER_GDS)

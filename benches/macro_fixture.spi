@@ -4,9 +4,9 @@
 Vref vref_source 0 {vref}
 Rref vref_source VREF 10
 
-* Wake-up clock, 4 MHz through 10 Ohm
+* Wake-up clock, 4 MHz through 10 Ohm, for clk_cycles cycles or, with 0, throughout
 * Start the clock 60 ns late, so that no edge coincides with the PD release at 1 us.
-Vclk clk_source 0 PULSE(0 {dvdd} 60n 2n 2n 123n 250n)
+Vclk clk_source 0 PULSE(0 {dvdd} 60n 2n 2n 123n 250n {clk_cycles})
 Rclk clk_source CLK 10
 
 * Power-down input, released at t_release

@@ -1,6 +1,7 @@
 cadrung power-down current, CLK running
 
 .param code=512
+.param clk_cycles=0
 .param t_release=1
 .include benches/macro_fixture.spi
 .include benches/board_grounds.spi

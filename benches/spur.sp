@@ -2,6 +2,7 @@ cadrung output spur at code 512 under DVDD ripple
 
 .param code=512
 .csparam code={code}
+.param clk_cycles=0
 .param t_release=1u
 .include benches/macro_fixture.spi
 .include benches/code_static.spi
@@ -26,16 +27,33 @@ Ravdd avdd_source AVDD 0.5
 * The spur is a few microvolts, so the absolute tolerance is set well below it
 .options reltol=1e-5 vntol=1e-7
 .save v(VOUT) v(READY) i(Vavdd)
-.tran 2n 23u
+.tran 2n 12u
 
 .control
 run
 let lsb = vref_level / 1024
 
-* Four ripple periods from 4 us after READY
+* Four ripple periods from the first settled window after READY
+* Each half of the window is one ripple period, so the ripple averages out of the slope.
 meas tran t_ready when v(READY)=$&dvdd_level/2 rise=1
-let t_from = t_ready + 4u
+let half = 1u
+let t_from = t_ready
+let t_last = 12u - 4u
+let settled = 0
+while t_from le t_last
+  let t_mid = t_from + half
+  let t_to = t_mid + half
+  meas tran level_early avg v(VOUT) from=$&t_from to=$&t_mid
+  meas tran level_late avg v(VOUT) from=$&t_mid to=$&t_to
+  if abs(level_late - level_early) / lsb / (half * 1e6) lt 0.01
+    let settled = 1
+    break
+  end
+  let t_from = t_from + 250n
+end
 let t_to = t_from + 4u
+let settled_at_us = t_from * 1e6
+print settled settled_at_us
 meas tran v_mean avg v(VOUT) from=$&t_from to=$&t_to
 meas tran ready_end find v(READY) at=$&t_to
 meas tran i_avdd avg i(Vavdd) from=$&t_from to=$&t_to
@@ -45,8 +63,8 @@ let guard_error_lsb = (v_mean - code * lsb) / lsb
 let iavdd_ua = -i_avdd * 1e6
 print guard_error_lsb
 print iavdd_ua
-if (ready_end lt dvdd_level / 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
-  echo "guard failed: READY, output level or AVDD current out of range"
+if (settled eq 0) or (ready_end lt dvdd_level / 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
+  echo "guard failed: no settled window, or READY, output level or AVDD current out of range"
   quit 1
 end
 

@@ -30,7 +30,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     parser.add_argument("--transfer", help="transfer file in the run folder, for INL and DNL")
-    parser.add_argument("--glitch", help="output record in the run folder, for the major-carry glitch")
+    parser.add_argument("--glitch", help="output record in the run folder, for the carry glitch")
+    parser.add_argument("--bits", default="1-9", help="carries that the glitch record must hold, as FIRST-LAST")
     args = parser.parse_args(argv)
 
     try:
@@ -43,7 +44,7 @@ def main(argv=None):
     if args.transfer:
         status = linearity.main([os.path.join(args.dir, args.transfer)]) or status
     if args.glitch:
-        status = glitch.main([args.glitch, "--dir", args.dir]) or status
+        status = glitch.main([args.glitch, "--dir", args.dir, "--bits", args.bits]) or status
     return status
 
 

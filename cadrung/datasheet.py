@@ -14,7 +14,8 @@ import tomllib
 from cadrung import linearity
 
 CORNERS = ("tt", "ss", "ff")
-FUNCTION_WAKEUP_END = 19e-6
+FUNCTION_WAKEUP_END = 9.5e-6
+WAKEUP_ZOOM = 6e-6
 MODEL_MIN_DRAWS = 10000
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -372,18 +373,29 @@ def plot_histogram(plt, model_inl, transistor_inl, title, folder, written):
     return save(plt, figure_handle, folder, "datasheet_mismatch.png", written)
 
 
-def plot_wakeup(plt, waves, lsb, title, folder, written):
-    figure_handle, axes = plt.subplots(1, 2, figsize=(6.4, 3.0))
-    for (label, wave), axis in zip(waves.items(), axes):
+def plot_wakeup(plt, waves, lsb, title, folder, written, zoom=WAKEUP_ZOOM):
+    figure_handle, axes = plt.subplots(2, 2, figsize=(6.4, 5.0))
+    for (label, wave), column in zip(waves.items(), axes.T):
         time = [value * 1e6 for value in wave["time"]]
         final = wave["vout"][-1]
-        axis.plot(time, [value * 1e3 for value in wave["vout"]], lw=0.8)
-        axis.axhspan((final - lsb) * 1e3, (final + lsb) * 1e3, color="g", alpha=0.2, label="final level, 1 LSB band")
-        axis.set_title(label, fontsize=7)
-        axis.set_xlabel("time (us)")
-        axis.set_ylabel("VOUT (mV)")
-        axis.grid(alpha=0.3)
-        axis.legend(fontsize=6, loc="lower right")
+        millivolts = [value * 1e3 for value in wave["vout"]]
+
+        # Whole wake-up above, and its last microseconds in LSB about the final level below
+        column[0].plot(time, millivolts, lw=0.8)
+        column[0].axhspan((final - lsb) * 1e3, (final + lsb) * 1e3, color="g", alpha=0.2,
+                          label="final level, 1 LSB band")
+        column[0].set_title(label, fontsize=7)
+        column[0].set_ylabel("VOUT (mV)")
+        late = [(moment, (value - final) / lsb) for moment, value in zip(time, wave["vout"])
+                if moment >= time[-1] - zoom * 1e6]
+        column[1].plot([moment for moment, _ in late], [error for _, error in late], lw=0.8)
+        column[1].axhspan(-1, 1, color="g", alpha=0.2, label="1 LSB band")
+        column[1].set_ylim(-4, 4)
+        column[1].set_ylabel("VOUT - final (LSB)")
+        for axis in column:
+            axis.set_xlabel("time (us)")
+            axis.grid(alpha=0.3)
+            axis.legend(fontsize=6, loc="lower right")
     figure_handle.suptitle(title, fontsize=7)
     figure_handle.tight_layout()
     return save(plt, figure_handle, folder, "datasheet_wakeup.png", written)
@@ -605,18 +617,20 @@ def model_section(sheet):
 def glitch_figures(sheet):
     found = {}
     for corner in CORNERS:
-        folder = sheet.main.folder("function", corner, required=not sheet.draft)
-        if folder is None:
-            sheet.gaps.append(f"carry glitch: no function run at {corner}")
+        function = sheet.main.folder("function", corner, required=not sheet.draft)
+        carry = sheet.main.folder("carry", corner, required=not sheet.draft)
+        if function is None or carry is None:
+            sheet.gaps.append(f"carry glitch: no function or carry run at {corner}")
             continue
-        found[corner] = {name: figure(folder, name) for name in ("glitch_lsb", "glitch_nvs", "kick128_lsb")}
+        found[corner] = {name: figure(carry, name) for name in ("glitch_lsb", "glitch_nvs", "glitch_from", "glitch_to")}
+        found[corner]["kick128_lsb"] = figure(function, "kick128_lsb")
     return found
 
 
 def wakeup_plot(sheet, lsb):
     names = ("time", "vout", "ready")
     late = read_columns(os.path.join(sheet.main.folder("wakeup", "tt"), "wakeup.txt"), names, least=100)
-    # The function deck holds code 128 until 19 us, then steps the code
+    # The function deck holds code 128 until 9.5 us, then steps the code
     whole = read_columns(os.path.join(sheet.main.folder("function", "tt"), "function.txt"), names, least=100)
     early = {name: [value for value, time in zip(column, whole["time"]) if time <= FUNCTION_WAKEUP_END]
              for name, column in whole.items()}
@@ -684,6 +698,30 @@ def revision():
     return result.stdout.strip()
 
 
+def revision_file(root):
+    """The file beside a run folder that names the revision the run was started at."""
+    return os.path.normpath(root) + ".revision"
+
+
+def runs_revision(roots):
+    """The one revision that every run folder was made at, from the file that make writes beside each."""
+    found = {}
+    for root in roots:
+        path = revision_file(root)
+        try:
+            with open(path) as handle:
+                text = handle.read().strip()
+        except OSError as error:
+            raise DatasheetError(f"cannot read {path}, which names the revision of {root}: {error.strerror}") from None
+        if not re.fullmatch(r"[0-9a-f]{7,40}(\+changes)?", text):
+            raise DatasheetError(f"{path} does not name a revision: {text!r}")
+        found[root] = text
+    if len(set(found.values())) != 1:
+        raise DatasheetError("the runs were made at different revisions: "
+                             + ", ".join(f"{root} at {name}" for root, name in found.items()))
+    return next(iter(found.values()))
+
+
 def write(sheet, out):
     main = sheet.main
     table = results_table(sheet)
@@ -706,11 +744,11 @@ def write(sheet, out):
     noise = plot_noise(sheet.plt, model["density"], f"Output noise density: {model['label']}", sheet.folder,
                        sheet.written) if model else None
 
-    built_at = revision()
-    text = [f"<!-- {MARKER} at revision {built_at} from {', '.join(main.roots + sheet.ladder.roots)}; "
+    shown = runs_revision(main.roots + sheet.ladder.roots)
+    text = [f"<!-- {MARKER} from runs of revision {shown} in {', '.join(main.roots + sheet.ladder.roots)}; "
             "edit the generator, not this file. -->", ""]
     text += ["# cadrung datasheet", ""]
-    text += [f"Built by `make datasheet` at revision {built_at} from the `signoff run` folders "
+    text += [f"Every figure and plot below comes from the `signoff run` of revision {shown}, in the folders "
              + ", ".join(f"`{root}`" for root in main.roots + sheet.ladder.roots)
              + ". Each plot's title names the run folder, bench and corner that made it.", ""]
     if sheet.draft:
@@ -778,15 +816,16 @@ def write(sheet, out):
                  "The code-128 trace is the start of the function bench and the code-1023 trace the wakeup bench, "
                  "both at tt.", ""]
     if glitches:
-        text += ["| Corner | Wake-up peak at code 128 | Carry glitch | Glitch impulse |", "|---|---|---|---|"]
+        text += ["| Corner | Wake-up peak at code 128 | Worst carry glitch | At the carry | Largest glitch impulse |",
+                 "|---|---|---|---|---|"]
         for corner in glitches:
             facts = glitches[corner]
             text += [f"| {corner} | {number(facts['kick128_lsb'], 2)} LSB | {number(facts['glitch_lsb'], 3)} LSB "
-                     f"| {number(facts['glitch_nvs'], 2)} nV s |"]
-        text += ["", "The wake-up peak is the largest VOUT above the settled code-128 level before the first code change. "
-                 "The carry glitch is the largest excursion outside the band of the two settled levels at the major "
-                 "carries (127 to 128 and 511 to 512, both ways), from the function bench at each corner "
-                 f"({', '.join(main.label('function', corner) for corner in glitches)}). Where it exceeds 1 LSB the "
+                     f"| {int(facts['glitch_from'])} to {int(facts['glitch_to'])} | {number(facts['glitch_nvs'], 2)} nV s |"]
+        text += ["", "The wake-up peak is the largest VOUT above the settled code-128 level before the first code change, "
+                 "from the function bench. The carry glitch is the largest excursion outside the band of the two settled "
+                 "levels, over carries to every bit from 1 to 9 in both directions, from the carry bench at each corner "
+                 f"({', '.join(main.label('carry', corner) for corner in glitches)}). Where it exceeds 1 LSB the "
                  "row is unmet, as the results table shows.", ""]
     if settle:
         text += [f"![Full-scale step]({settle})", "",
@@ -864,10 +903,11 @@ resistors and capacitors) and ff (3.6 V, 1.98 V, 85 C, low resistors and capacit
 ## Power-up
 
 You must hold PD high until both AVDD and DVDD are within range. The supplies may come up in either order while PD
-is high. After PD falls, the logic enables the bias after 2 CLK cycles and the buffer 24 cycles later, releases the
-output clamp and applies CODE 12 cycles after that, and raises READY 16 cycles later, 13.5 us in all at 4 MHz. The
+is high. After PD falls, the logic enables the bias after 2 CLK cycles and the buffer 4 cycles later, releases the
+output clamp and applies CODE 10 cycles after that, and raises READY 10 cycles later, 6.5 us in all at 4 MHz. The
 sequence counts from the first CLK edge after PD falls, so a stopped clock holds it. While READY is low, VOUT rises
-from AVSS towards the code's level and does not pass it by more than the overshoot of a small step.
+from AVSS towards the code's level and does not pass it by more than the overshoot of a small step. By READY, VOUT
+lies within 1 LSB of its final level at every code. CLK may stop once READY is high.
 """.splitlines() + [""]
 
 
@@ -876,6 +916,9 @@ def ensure_run(config_path, root):
     if os.path.isfile(os.path.join(root, "spec", "values.csv")):
         return
     say(f"no results in {root}, running signoff run {config_path}")
+    os.makedirs(os.path.dirname(os.path.normpath(root)) or ".", exist_ok=True)
+    with open(revision_file(root), "w") as handle:
+        handle.write(revision() + "\n")
     result = subprocess.run(["signoff", "run", config_path])
     if not os.path.isfile(os.path.join(root, "spec", "values.csv")):
         raise DatasheetError(f"signoff run {config_path} (exit {result.returncode}) left no {root}/spec/values.csv")

@@ -1,4 +1,4 @@
-"""Major-carry glitch of the cadrung output."""
+"""Carry glitch of the cadrung output."""
 
 import argparse
 import math
@@ -6,8 +6,11 @@ import os
 import sys
 
 CODES = 1024
-CARRIES = ((127, 128), (128, 127), (511, 512), (512, 511))
-SETTLED_WINDOW = 1e-6
+BITS = (1, 9)
+DIRECTIONS = ("up", "down")
+SETTLED_WINDOW = 0.5e-6
+# A level still moving 0.05 LSB/us with the output's 0.3 us time constant is 0.015 LSB from its end.
+SETTLED_SLOPE = 0.05
 SHORTEST_DWELL = 100e-9
 COLUMNS = 6
 
@@ -127,35 +130,73 @@ def dwells(time, code, shortest=SHORTEST_DWELL):
     return kept
 
 
-def settled_level(time, level, first, last, window=SETTLED_WINDOW):
-    """Time average of the level over the window that ends at index last, within the dwell from first."""
-    end = time[last]
-    start = end - window
-    if start < time[first]:
-        raise GlitchError(f"the dwell ending at {end:.6e} s is shorter than the {window:.1e} s settling window")
+def carry(old, new):
+    """Weight and direction of a one-code change, the weight being the bit that the carry reaches.
+
+    A change that moves only bit 0 has weight 0.
+    """
+    if new == old + 1:
+        return (old ^ new).bit_length() - 1, "up"
+    if new == old - 1:
+        return (old ^ new).bit_length() - 1, "down"
+    return None
+
+
+def _average(time, level, first, last, start, stop):
+    """Time average of the level from start to stop, both inside the samples first to last."""
     area = 0.0
     for index in range(first, last):
         t0, t1 = time[index], time[index + 1]
-        if t1 <= start:
+        if t1 <= start or t0 >= stop:
             continue
         v0, v1 = level[index], level[index + 1]
         if t0 < start:
             v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
             t0 = start
+        if t1 > stop:
+            v1 = v0 + (v1 - v0) * (stop - t0) / (t1 - t0)
+            t1 = stop
         area += 0.5 * (v0 + v1) * (t1 - t0)
-    return area / window
+    return area / (stop - start)
 
 
-def carries(time, level, code, lsb, window=SETTLED_WINDOW):
-    """Peak and impulse of each major carry in the record, keyed by (from, to), the worst where one repeats."""
+def settled_level(time, level, first, last, lsb, window=SETTLED_WINDOW, slope=SETTLED_SLOPE):
+    """Time average of the level over the window that ends at index last, within the dwell from first.
+
+    The level must have settled in the window: its two halves may differ by at most slope (LSB/us).
+    """
+    end = time[last]
+    start = end - window
+    if start < time[first]:
+        raise GlitchError(f"the dwell ending at {end:.6e} s is shorter than the {window:.1e} s settling window")
+    middle = start + window / 2
+    early = _average(time, level, first, last, start, middle)
+    late = _average(time, level, first, last, middle, end)
+    moving = abs(late - early) / lsb / (window / 2 * 1e6)
+    if moving > slope:
+        raise GlitchError(f"the level before {end:.6e} s still moves {moving:.3f} LSB/us, over {slope} LSB/us")
+    return _average(time, level, first, last, start, end)
+
+
+def carries(time, level, code, lsb, window=SETTLED_WINDOW, bits=BITS):
+    """Peak and impulse of each carry in the record, keyed by (from, to), the worst where one repeats.
+
+    The record must hold a carry to every bit from bits[0] to bits[1] in both directions.
+    """
     spans = dwells(time, code)
     results = {}
     for previous, following in zip(spans, spans[1:]):
         key = (previous[0], following[0])
-        if key not in CARRIES:
+        kind = carry(*key)
+        if kind is None or kind[0] == 0:
             continue
-        before = settled_level(time, level, previous[1], previous[2], window)
-        after = settled_level(time, level, following[1], following[2], window)
+        before = settled_level(time, level, previous[1], previous[2], lsb, window)
+        after = settled_level(time, level, following[1], following[2], lsb, window)
+
+        # Refuse a step that is not one code in the carry's direction, as a swapped gate line would give
+        step = (after - before) / lsb * (1 if kind[1] == "up" else -1)
+        if not 0.5 < step < 1.5:
+            raise GlitchError(f"the step from code {key[0]} to {key[1]} is {step:.3f} LSB, not one code")
         start, stop = previous[2], following[2] + 1
         peak, impulse = measure(time[start:stop], level[start:stop], before, after, lsb)
         if key in results:
@@ -163,32 +204,51 @@ def carries(time, level, code, lsb, window=SETTLED_WINDOW):
             impulse = max(impulse, results[key][1])
         results[key] = (peak, impulse)
 
-    missing = [f"{old} to {new}" for old, new in CARRIES if (old, new) not in results]
+    found = {carry(*key) for key in results}
+    missing = [f"bit {weight} {direction}" for weight in range(bits[0], bits[1] + 1) for direction in DIRECTIONS
+               if (weight, direction) not in found]
     if missing:
-        raise GlitchError(f"the record holds no carry from {', '.join(missing)}")
+        raise GlitchError(f"the record holds no carry to {', '.join(missing)}")
     return results
+
+
+def bit_range(text):
+    """Bits as FIRST-LAST, from 1 to 9."""
+    try:
+        first, last = (int(part) for part in text.split("-"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not FIRST-LAST") from None
+    if not 1 <= first <= last <= 9:
+        raise argparse.ArgumentTypeError(f"bits {text} lie outside 1 to 9")
+    return first, last
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file of VOUT, the written code and the LSB")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    parser.add_argument("--bits", type=bit_range, default=BITS, help="carries the record must hold, as FIRST-LAST")
     args = parser.parse_args(argv)
 
     path = os.path.join(args.dir, args.record)
     print(f"glitch: reading {path}")
     try:
         time, level, code, lsb = read_record(path)
-        results = carries(time, level, code, lsb)
+        results = carries(time, level, code, lsb, bits=args.bits)
     except GlitchError as error:
         print(f"glitch: {error}", file=sys.stderr)
         return 1
 
-    # Print each carry, then the worst of the four
-    for (old, new), (peak, impulse) in sorted(results.items()):
+    # Print each carry, then the worst peak with its carry, and the worst impulse
+    for (old, new), (peak, impulse) in sorted(results.items(), key=lambda item: carry(*item[0])):
+        weight, direction = carry(old, new)
+        print(f"glitch: bit {weight} {direction}, {old} to {new}: {peak:.4f} LSB, {impulse:.4f} nV s")
         print(f"glitch_{old}_{new}_lsb = {peak:.4f}")
         print(f"glitch_{old}_{new}_nvs = {impulse:.4f}")
-    print(f"glitch_lsb = {max(peak for peak, _ in results.values()):.4f}")
+    (old, new), (peak, _) = max(results.items(), key=lambda item: item[1][0])
+    print(f"glitch_lsb = {peak:.4f}")
+    print(f"glitch_from = {old}")
+    print(f"glitch_to = {new}")
     print(f"glitch_nvs = {max(impulse for _, impulse in results.values()):.4f}")
     return 0
 

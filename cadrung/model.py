@@ -367,6 +367,45 @@ def static_sweep(environment):
     return numpy.asarray(levels)
 
 
+def write_fit(path, model, transistors, corner):
+    """Write the fitted blocks and the transistors' levels, which read_fit turns back into a model."""
+    with open(path, "w") as handle:
+        handle.write(f"# cadrung model fit at {corner}, written by cadrung.model from the model bench's runs\n")
+        handle.write(f"vref {model.vref:.10e}\n")
+        handle.write(f"unit_resistance {model.unit_resistance:.10e}\n")
+        for level, resistance in zip(model.switch.levels, model.switch.resistance):
+            handle.write(f"switch {level:.10e} {resistance:.10e}\n")
+        for vin, vout in zip(model.follower.inputs, model.follower(model.follower.inputs)):
+            handle.write(f"follower {vin:.10e} {vout:.10e}\n")
+        for code, level in enumerate(transistors):
+            handle.write(f"transistor {code} {level:.10e}\n")
+
+
+def read_fit(path):
+    """Model and transistor levels from a file of write_fit."""
+    rows = {"vref": [], "unit_resistance": [], "switch": [], "follower": [], "transistor": []}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if fields[0] not in rows:
+                raise SimulationError(f"{path}:{number}: unknown line {line.strip()!r}")
+            try:
+                rows[fields[0]].append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise SimulationError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows["vref"]) != 1 or len(rows["unit_resistance"]) != 1:
+        raise SimulationError(f"{path} needs one vref and one unit_resistance line")
+    codes = [row[0] for row in rows["transistor"]]
+    if codes != list(range(CODES)):
+        raise SimulationError(f"{path} does not hold the transistors' levels at codes 0 to {CODES - 1} in order")
+    switch = Switch(*numpy.array(rows["switch"]).T)
+    follower = Follower(*numpy.array(rows["follower"]).T)
+    fitted = Model(rows["unit_resistance"][0][0], switch, follower, rows["vref"][0][0])
+    return fitted, numpy.array([row[1] for row in rows["transistor"]])
+
+
 def write_table(path, header, rows, formats):
     with open(path, "w") as handle:
         handle.write("# " + " ".join(header) + "\n")
@@ -417,6 +456,7 @@ def main(argv=None):
                     zip(range(CODES), transistors, inl_transistor, inl_model), ["d", ".10e", ".6f", ".6f"])
         print(f"inl_transistor_lsb = {numpy.max(numpy.abs(inl_transistor[FIRST_CODE:])):.5f}")
         print(f"inl_model_lsb = {numpy.max(numpy.abs(inl_model[FIRST_CODE:])):.5f}")
+        write_fit(environment.directory / "model_fit.txt", model, transistors, environment.corner)
         print(f"agreement_code = {worst}")
         print(f"agreement_lsb = {largest:.5f}")
 

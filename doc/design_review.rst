@@ -79,7 +79,8 @@ Minor findings
      - The fallback voids an operating-point run.
      - ``static`` bench post step
    * - A wake-up measure can fail on an overdamped edge or take a short final value.
-     - The final value is taken 10 us after READY, and the last exit from the band is timed from both sides.
+     - The final value is taken from the first window after READY whose slope is below 0.01 LSB/us, and the
+       last exit from the band is timed from both sides.
      - ``wakeup`` bench
    * - PD released while CLK is stopped waits for the first edge.
      - The sequence counts from the first CLK edge after release.
@@ -94,8 +95,8 @@ Minor findings
      - The tail is sized for 2 V/us at ss.
      - ``settling`` row
    * - The model covers codes 0 to 127, where the output stage leaves saturation.
-     - The model will take the buffer's low-end transfer from a block sweep.
-     - not built yet
+     - The model takes the buffer's transfer from a follower sweep from 0 V.
+     - ``model_agreement`` and ``model_agreement_fine`` rows, [[agreement]]
    * - Reference current peaks near code 469, not at midscale.
      - 0.09 LSB is budgeted for the 10 Ohm source.
      - ``inl`` row
@@ -117,9 +118,10 @@ Second reading
    * - Every code that the function bench wrote had its lower seven bits all 0 or all 1, so b[6:0] wired in
        reverse between the logic and the core passed every row while code 513 gave the level of 576.
      - serious
-     - The function bench also writes 597, 307 and 783, and voids the run unless every ladder gate line
-       (BR and SR) matches its CODE bit in every window.
-     - ``function`` and ``function_tt`` rows
+     - The function bench voids the run unless every ladder gate line (BR and SR) matches its CODE bit in every
+       window. Its codes 597, 307 and 783 were later dropped for run time, and a reversed b[6:0] is now caught by
+       the carry benches, whose every one-code carry must step by one code in its direction.
+     - ``function``, ``function_tt``, ``carry_glitch`` and ``carry_glitch_low`` rows
    * - The ON line can still be charging when PD is released just after AVDD comes up, so the held-on FETs
        are starved at code 1023.
      - serious
@@ -147,14 +149,14 @@ was read against the design.
      - serious
      - While the clamp is on, the buffer's first-stage mirror is grounded, so the output NMOS stays on and VOUT
        rises from below at release.
-     - ``wakeup_kick`` row at code 0, every corner, and ``kick128_lsb`` in the ``function`` bench
+     - ``wakeup_kick`` row at code 0 and ``wakeup_kick128`` row, every corner, [[kick]] and [[kick128]]
    * - At the carries 127/128 and 511/512 a thermometer leg reached LOUT before the binary section, and VOUT
        moved 6 to 8.5 LSB through the filter.
      - serious
      - A delay-line driver for each thermometer leg, with separate turn-on and turn-off taps matched to the
        extracted binary section. The peak is taken outside the band of the two settled levels on either side,
        so an over-corrected repair still shows.
-     - ``carry_glitch`` row, unmet at 0.95 to 1.30 LSB after three recorded attempts and listed in
+     - ``carry_glitch`` and ``carry_glitch_low`` rows, now over every carry, [[glitch]], listed in
        signoff/pending
    * - With capacitance-only extraction no run sees the buses' resistance, and a minimum-width metal1 bus
        124 um long costs 1 LSB.
@@ -166,23 +168,25 @@ was read against the design.
      - serious
      - The static bench sweeps from code 0 and prints the floor and the first usable code, and the model will be
        compared from code 0.
-     - ``static`` bench (``floor_mv``, ``usable_code``); the model is not built yet
+     - ``static`` bench (``floor_mv``, ``usable_code``) and the ``model_agreement`` rows from code 0
    * - A slip in the ladder's schematic cannot be the model's planted fault once the extracted ladder is
        simulated.
      - serious
-     - The second circuit fault will be planted in the buffer, which stays schematic.
-     - not built yet, listed in signoff/pending
+     - The second circuit fault is planted in the buffer, which stays schematic.
+     - the fault ``buffer_pair_narrow``, caught by the ``follower_error`` row
    * - CI ran 1827 s against 30 minutes before the new runs, with the static bench at 170 to 254 s a run.
      - serious
      - The static sweep runs as a transient of one-second steps, new cases are folded into existing runs, and
        ``make check`` runs the two configurations side by side.
-     - CI time in the README and, while over 30 minutes, in signoff/pending
+     - CI time in the README, [[budget]]
    * - The ON line is pumped about 200 mV above AVDD at clamp release and dips about 120 mV at a major carry,
        and after a dip of AVDD to 1 V it is still 0.6 V low 10 us later.
      - minor
-     - No change. The tail at VOUT is 0.006 LSB 4 us after a carry, and 0.29 LSB 10 us after the AVDD dip,
-       which no row covers. The bypass PMOS's gate follows AVDD down, so moving its body would not help.
-     - runs by hand at tt, recorded in the README
+     - No change. After the release at ff, VOUT creeps 0.011 LSB/us for a few microseconds while ON recovers, and
+       the wakeup bench runs long enough to find its settled window after it. A 20 pF filter cut that creep four
+       times but doubled the carry glitch, since the thermometer legs' delays are timed with the ON line's dip, and
+       was put back. The tail at VOUT after an AVDD dip is 0.29 LSB 10 us later, which no row covers.
+     - runs by hand at tt and ff, recorded in Design failures
    * - The spur figure was drift near the simulator's tolerance, with ideal grounds.
      - minor
      - The spur deck returns the grounds through a package model with the substrate between them, and takes the
@@ -197,3 +201,75 @@ was read against the design.
      - minor
      - No change. Neither moves a row, and both end before the clamp is released.
      - runs by hand, recorded in the README
+
+Review of the built specification
+---------------------------------
+
+The built design was run on a clean clone, with further wake-up cases, a nodal solve of the drawn ladder, models
+with parts left out and mutations of the logic. The figures below are from the runs named in the
+README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A model with no ladder at all, a straight line through the follower table, agreed with the transistors
+       within 0.166 LSB, and one with every switch at one on-resistance within 0.078 LSB, both inside the
+       specification's 0.25 LSB.
+     - serious
+     - A row of the project's own holds the agreement to 0.02 LSB over every code, and two tests build the wrong
+       models from a stored fit at tt and show each failing it (0.166 LSB at code 683 and 0.078 LSB at code 592).
+     - ``model_agreement_fine`` row, [[agreement]]; ``tests/test_model.py``
+   * - Under load the spur run at ss passed signoff's 30-minute run limit. Every transient bench ran the whole
+       13.5 us wake-up and then waited 10 us after READY, at 12 to 40 s of CPU a simulated microsecond.
+     - serious
+     - The sequence takes 6.5 us, each count set by the block's settled state at ss. Final values come from the
+       first window after READY whose slope is below 0.01 LSB/us, and a run with no such window fails. CLK stops
+       after READY in the benches of code steps, and the carries run in two decks.
+     - ``wakeup_fast`` row, [[wakeup]]; CI time and each run's CPU time in the README, [[budget]]
+   * - Budgets of CPU that the bench rules cannot meet: with the whole wake-up and a 10 us wait in every
+       transient bench, the whole CI would take 29 to 35 minutes with the new modes. A wake-up stored once and
+       shared by the benches was proposed.
+     - serious
+     - Not shared: a stored state would be a cache, and one deck for all rows would tie unrelated rows together.
+       The shorter wake-up and the settled windows are the levers.
+     - CI time in the README
+   * - A walk from code 500 to 524 at tt glitched 1.32 LSB the wrong way at 503 to 504 while the row looked at the
+       carries 127/128 and 511/512 alone.
+     - serious
+     - The carry rows walk a carry to every bit from 1 to 9 in both directions, in two decks, and the glitch
+       measure refuses a carry whose settled step is not one code, so a swapped bit line voids the run.
+     - ``carry_glitch`` and ``carry_glitch_low`` rows, [[glitch]]
+   * - The wake-up kick row read code 0, where the loop is open and VOUT approaches its floor from below, so it
+       read below zero at every corner.
+     - minor
+     - Code 0 keeps its row for the open-loop leap, now against the settled level at code 0, and a second row holds
+       the peak at code 128, where the loop is closed. Codes 1, 64, 300 and 1023 were read at ss and ff, with
+       no overshoot above 0.12 LSB.
+     - ``wakeup_kick`` row, [[kick]]; ``wakeup_kick128`` row, [[kick128]]
+   * - The settling bench took its low level at ss while VOUT still fell 0.117 LSB/us, so the recorded 6.37 us
+       read short.
+     - minor
+     - The low level now comes from the first settled window after the step.
+     - ``settling_stretch`` row, [[settle]], unmet at ss and listed in signoff/pending
+   * - The datasheet's stamp named the revision that wrote it, not the one whose runs it shows, and two of its
+       cells were stale against the pending list. Its wake-up plot could not show the 1 LSB band.
+     - minor
+     - ``make check`` and ``make datasheet`` write the revision beside each run folder, the datasheet names it,
+       and a test compares every row's status with signoff/pending. The wake-up plot has a panel in LSB about the
+       final level.
+     - ``tests/test_datasheet.py``
+   * - The buffer fault moves the model's noise from 94 to 266 uV and its 0.5 LSB yield from 99.97 to 94.6 %, but
+       is judged on the follower row alone.
+     - minor
+     - open: a noise row and a second entry for the fault come with the buffer's redesign to its noise budget
+     - not built yet
+   * - The ladder's cells are placed against a linear gradient alone, the held-on cells' metal3 lanes carry 53 to
+       63 Ohm each, and ``make layout`` leaves the extraction to signoff.
+     - minor
+     - open: these come with the drawn signal path
+     - not built yet

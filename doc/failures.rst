@@ -253,3 +253,40 @@ Tests needing the synthesised netlist
 Once the logic bench also ran the synthesised netlist, ``make test`` on a fresh clone failed: its test looked
 for build/logic/cadrung_logic.v, which only ``make logic`` writes, and ``make check`` had hidden it by building
 the logic first. The test target now depends on the logic.
+
+ON line creeping after the release
+----------------------------------
+
+With the wake-up shortened, the wakeup bench at ff found VOUT still moving 0.011 LSB/us 3 to 4 us after the
+clamp release, just over the 0.01 LSB/us that a final value needs. The legs' switching at the release pumps the ON
+line through the held-on FETs' gates, 0.23 V above AVDD with its 4 pF, and the line then recovers through its
+11 us filter, which moves the held-on switches' resistance. A filter of 20 pF and 0.5 MOhm, the same 15 kHz
+corner, cut the pump to 58 mV and the slope 2.7 us after the release from 0.012 to 0.003 LSB/us (two runs of the
+wake-up at ff by hand). It also doubled the carry glitch: in the carry bench at tt the worst carry went from 1.30
+to 2.06 LSB and the major carry from 0.92 to 1.75 LSB, because the thermometer legs' delay lines had been timed
+with the ON line's dip at a carry, which partly cancels the glitch. The filter was put back, and the wakeup bench
+runs to 12 us, so that its settled window at ff falls inside the run.
+
+Function dwells too short at ss
+-------------------------------
+
+The first function deck with settled windows held each code 3.5 us, and at ss no code after the first found a
+window below 0.01 LSB/us. After a step of 100 to 250 codes the output's tail at ss still moves about 0.02 LSB/us
+3 us later. The codes are now held 4.5 us, and the major carry 3.5 us, since its glitch adds its own tail.
+
+Carry levels unsettled after 1.5 us
+-----------------------------------
+
+The first carry walk held each code 1.5 us and stopped at the first level: 1 us after the carry from 767 to 768
+at tt, with the 20 pF ON filter then on trial, VOUT still moved 0.2 LSB/us, because the glitch of a carry recovers through the filter and the buffer, and
+a jump of 128 codes between carries moved 3.7 LSB/us. Each carry now dwells 2 us and each jump 0.2 us longer for
+each doubling of its size. Twenty-six dwells then take about 60 us, over the run budget, so the walk is split into
+the carries to bits 6 to 9 and those to bits 1 to 5, one deck each.
+
+Swapped bit lines after the function codes were cut
+---------------------------------------------------
+
+The function bench's codes 597, 307 and 783, which gave each binary bit its own pattern, were dropped to keep the
+deck within its run budget. A reversed b[6:0] is now caught by the carry benches: every one-code carry of the walk
+must step by one code in its direction, and with b[6:0] reversed the carry from 513 to 514 steps by -32 codes and
+voids the run. The function bench still compares every BR and SR line with its CODE bit.

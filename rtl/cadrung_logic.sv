@@ -1,9 +1,13 @@
 // cadrung wake-up sequencer and decoder
 
 module cadrung_logic #(
-    parameter int BUFFER_CYCLES = 24,
-    parameter int RELEASE_CYCLES = 12,
-    parameter int READY_CYCLES = 16
+    // Each count is set by the slow corner (ss, 3.0 V, -40 C), read from wake-up runs of the whole DAC
+    // Bias: at ss NBIAS is within 0.4 mV of its final level 1 us after en_bias, its current within 1 percent.
+    parameter int BUFFER_CYCLES = 4,
+    // Buffer: at ss the first stage is within 20 mV of its clamped rest and VIN within 3 mV of AVSS 2.5 us after en_buf.
+    parameter int RELEASE_CYCLES = 10,
+    // Output: at ss codes 1, 64, 300 and 1023 are within 1 LSB of their final levels 2.1 us after the release.
+    parameter int READY_CYCLES = 10
 ) (
     input  logic [9:0] CODE,
     input  logic       PD,

@@ -91,7 +91,7 @@ module cadrung_logic_reset_tb;
             end
 
             // Assert PD again part way through a wake-up, into unknown inputs
-            wake_up($unsigned($random(seed)) % 70);
+            wake_up($unsigned($random(seed)) % 32);
             pd = 1'b1;
             scramble_inputs();
             #20;

@@ -6,9 +6,9 @@ module cadrung_logic_tb;
 
     localparam real PERIOD = 250.0;
     localparam int BIAS_EDGE = 2;
-    localparam int BUFFER_EDGE = BIAS_EDGE + 24;
-    localparam int RELEASE_EDGE = BUFFER_EDGE + 12;
-    localparam int READY_EDGE = RELEASE_EDGE + 16;
+    localparam int BUFFER_EDGE = BIAS_EDGE + 4;
+    localparam int RELEASE_EDGE = BUFFER_EDGE + 10;
+    localparam int READY_EDGE = RELEASE_EDGE + 10;
     localparam int LAST_EDGE = READY_EDGE + 4;
 
     logic [9:0] code;
@@ -23,7 +23,7 @@ module cadrung_logic_tb;
     int         gated_edges;
     int         seed;
     int         stop_edge;
-    int         stops[6] = '{1, 14, 30, 45, READY_EDGE - 1, READY_EDGE + 1};
+    int         stops[6] = '{1, 4, 10, 20, READY_EDGE - 1, READY_EDGE + 1};
 
     cadrung_logic dut (
         .CODE(code), .PD(pd), .CLK(clk), .t(t), .b(b),

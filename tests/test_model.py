@@ -276,3 +276,67 @@ def test_undefined_noise_outside_the_ladder_fails_unless_a_fully_on_nfet():
     vectors["onoise.m.xdut.xbuffer.xm1.msky130_fd_pr__pfet_g5v0d10v5.1overf"] = [-1e-9]
     with pytest.raises(SimulationError, match="negative or undefined"):
         model.noise_density(vectors, devices, {"t0_top": 100.0}, 100e3)
+
+
+# Models that leave out a part of the ladder
+
+FIT = CASES / "model_fit_tt.txt"
+FINE_LIMIT = 0.02
+
+
+def fitted_case():
+    fitted, transistors = model.read_fit(FIT)
+    return fitted, transistors, fitted.switch.levels
+
+
+def test_fitted_model_meets_the_fine_agreement():
+    print("model: the stored fit at tt against its own transistor sweep")
+    fitted, transistors, _ = fitted_case()
+    code, largest = model.agreement(fitted.transfer(), transistors)
+    print(f"model: fitted model {largest:.4f} LSB at code {code}")
+    assert largest < FINE_LIMIT
+
+
+def test_model_without_a_ladder_fails_the_fine_agreement():
+    print("model: a straight line through the follower table, no ladder")
+    fitted, transistors, _ = fitted_case()
+    line = fitted.follower(fitted.vref * numpy.arange(model.CODES) / 1024)
+    code, largest = model.agreement(line, transistors)
+    print(f"model: no-ladder model {largest:.4f} LSB at code {code}, {largest / FINE_LIMIT:.1f} times the limit")
+    assert largest > 5 * FINE_LIMIT
+
+
+def test_model_with_one_switch_resistance_fails_the_fine_agreement():
+    print("model: every switch at the mean of its VREF-side and AVSS-side on-resistance")
+    fitted, transistors, levels = fitted_case()
+    resistance = (float(fitted.switch(fitted.vref)) + float(fitted.switch(0.0))) / 2
+    constant = model.Model(fitted.unit_resistance, model.Switch(levels, numpy.full(levels.shape, resistance)),
+                           fitted.follower, fitted.vref)
+    code, largest = model.agreement(constant.transfer(), transistors)
+    print(f"model: constant on-resistance {largest:.4f} LSB at code {code}, "
+          f"{largest / FINE_LIMIT:.1f} times the limit")
+    assert largest > 2 * FINE_LIMIT
+
+
+def test_fit_file_round_trips(tmp_path):
+    print("model: write_fit and read_fit give back the same model")
+    fitted, transistors, _ = fitted_case()
+    model.write_fit(tmp_path / "fit.txt", fitted, transistors, "tt")
+    again, levels = model.read_fit(tmp_path / "fit.txt")
+    assert numpy.allclose(again.transfer(), fitted.transfer(), rtol=0, atol=1e-12)
+    assert numpy.array_equal(levels, transistors)
+
+
+def test_garbled_fit_fails(tmp_path):
+    print("model: fit files with a bad line, a missing code and two references")
+    lines = FIT.read_text().splitlines(keepends=True)
+    cases = {
+        "word": lines[:5] + ["switch 0.1 oops\n"] + lines[5:],
+        "kind": lines[:5] + ["shunt 0.1 2.0\n"] + lines[5:],
+        "code": [line for line in lines if not line.startswith("transistor 700 ")],
+        "vref": lines + ["vref 1.3\n"],
+    }
+    for name, text in cases.items():
+        (tmp_path / f"{name}.txt").write_text("".join(text))
+        with pytest.raises(SimulationError):
+            model.read_fit(tmp_path / f"{name}.txt")

@@ -24,7 +24,7 @@ about = "AVDD rejection at 100 kHz, midscale"
 
 [[spec]]
 name = "carry_glitch"
-figure = "function.glitch_lsb"
+figure = "carry.glitch_lsb"
 max = 1.0
 unit = "LSB"
 about = "carry glitch"

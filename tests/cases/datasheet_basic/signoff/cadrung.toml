@@ -17,6 +17,10 @@ name = "function"
 deck = "benches/function.sp"
 
 [[bench]]
+name = "carry"
+deck = "benches/carry.sp"
+
+[[bench]]
 name = "model"
 command = "true"
 cell = "cadrung_ladder"

@@ -38,8 +38,12 @@ of the binary section takes to reach the output node, so the major carries give 
 | READY | output | DVDD | high once the wake-up sequence has ended |
 
 Hold PD high until both supplies are within range. After PD falls, the logic enables the bias after 2 CLK cycles,
-the buffer 24 cycles later, releases the output clamp and applies CODE 12 cycles after that, and raises READY
-16 cycles later, 13.5 us in all at 4 MHz. The counts are parameters of `rtl/cadrung_logic.sv`.
+the buffer 4 cycles later, releases the output clamp and applies CODE 10 cycles after that, and raises READY
+10 cycles later, 6.5 us in all at 4 MHz. The counts are parameters of `rtl/cadrung_logic.sv`, and each is set
+by the slow corner: at ss the bias is within 1 % of its current 1 us after its enable, the buffer's first stage
+is within 20 mV of its clamped rest 2.5 us after its enable, and codes 1, 64, 300 and 1023 are within 1 LSB of
+their final levels 2.1 us after the release (runs of the wake-up deck at ss and ff at those codes, by hand, on
+top of revision c4586a6 with this sequence). CLK may stop once READY is high.
 
 While the clamp holds VOUT at AVSS, the buffer is already enabled with its output stage held on, so at the
 release VOUT rises from AVSS towards the code's level and passes it by no more than the overshoot of a small
