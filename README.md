@@ -296,7 +296,8 @@ make check                   # build from source, pytest, then signoff run on ev
 ```
 
 `make sim` accepts the corners tt, ss and ff and stops with an error for any other name. `make mc SEED=7` runs the
-static bench over 30 fixed-seed mismatch samples. `make netlists`, `make logic` and `make layout` build the leaf
+static bench over 30 fixed-seed mismatch samples. `make codes` writes the CODE pin sources of the function and
+carry benches from the code walks in `benches/gen_codes.py`. `make netlists`, `make logic` and `make layout` build the leaf
 netlists, the synthesised logic and the ladder's GDS into `build/`. `make crossings` runs the corners that CI
 does not take, once, from `crossings/cadrung_crossings.toml`, and its figures are in the design note on
 crossings. `make flow` places and routes the logic into `build/flow`. `make model CORNER=tt` fits the error and
@@ -316,7 +317,7 @@ stands in `signoff/pending`, which CI prints at the end of its run.
 | `layout/` | the ladder's Magic script, its placement search and the script that draws its picture |
 | `rtl/` | the sequencer and decoder, its Icarus testbench and its reset test |
 | `flow/` | synthesis script, netlist writer, and the OpenROAD configuration, constraints and flow script of the logic |
-| `benches/` | ngspice testbenches and their fixtures; `benches/model/` holds the model's block decks |
+| `benches/` | ngspice testbenches and their fixtures, with the CODE sources that `benches/gen_codes.py` writes; `benches/model/` holds the model's block decks |
 | `cadrung/` | INL, glitch, bus and gradient arithmetic, the bench post step, the error and noise model and its runs, the logic and flow benches, and the datasheet generator |
 | `tests/` | pytest tests and planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
