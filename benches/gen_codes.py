@@ -15,8 +15,11 @@ WALKS = {
 }
 
 
-def carry_walk(pairs, start=9.5e-6, dwell=2e-6, per_octave=0.2e-6):
+def carry_walk(pairs, start=9.5e-6, dwell=2.5e-6, per_octave=0.2e-6):
     """A carry at each of pairs, up and back down, from the wake-up at the first pair's lower code.
+
+    The dwell of 2.5 us lets a level after a major carry settle to 0.05 LSB/us at ss, where the undershoot of
+    768 to 767 still moved 0.052 LSB/us 2 us after the change.
 
     A jump between pairs dwells longer, by per_octave for each doubling of its size, since it settles from
     further away.

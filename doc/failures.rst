@@ -283,6 +283,11 @@ a jump of 128 codes between carries moved 3.7 LSB/us. Each carry now dwells 2 us
 each doubling of its size. Twenty-six dwells then take about 60 us, over the run budget, so the walk is split into
 the carries to bits 6 to 9 and those to bits 1 to 5, one deck each.
 
+In the first clean-clone sign-off run of the two decks (revision 6d86125) the carry bench at ss gave no value:
+after the carry from 768 to 767 VOUT undershot by 1.2 LSB and 2 us later still moved 0.052 LSB/us, over the
+0.05 LSB/us that the glitch step takes as settled, and the carry_low bench stopped the same way at 18.3 us with
+0.057 LSB/us. Each carry now dwells 2.5 us.
+
 Swapped bit lines after the function codes were cut
 ---------------------------------------------------
 
