@@ -614,15 +614,22 @@ def model_section(sheet):
             "label": label}
 
 
+CARRY_BENCHES = ("carry", "carry_low")
+
+
 def glitch_figures(sheet):
+    """Wake-up peak at code 128, and the worst carry of the two carry decks, at each corner."""
     found = {}
     for corner in CORNERS:
         function = sheet.main.folder("function", corner, required=not sheet.draft)
-        carry = sheet.main.folder("carry", corner, required=not sheet.draft)
-        if function is None or carry is None:
-            sheet.gaps.append(f"carry glitch: no function or carry run at {corner}")
+        decks = [sheet.main.folder(bench, corner, required=not sheet.draft) for bench in CARRY_BENCHES]
+        if function is None or None in decks:
+            sheet.gaps.append(f"carry glitch: no function, carry or carry_low run at {corner}")
             continue
-        found[corner] = {name: figure(carry, name) for name in ("glitch_lsb", "glitch_nvs", "glitch_from", "glitch_to")}
+        carries = [{name: figure(folder, name) for name in ("glitch_lsb", "glitch_nvs", "glitch_from", "glitch_to")}
+                   for folder in decks]
+        worst = max(carries, key=lambda facts: facts["glitch_lsb"])
+        found[corner] = dict(worst, glitch_nvs=max(facts["glitch_nvs"] for facts in carries))
         found[corner]["kick128_lsb"] = figure(function, "kick128_lsb")
     return found
 
@@ -824,9 +831,10 @@ def write(sheet, out):
                      f"| {int(facts['glitch_from'])} to {int(facts['glitch_to'])} | {number(facts['glitch_nvs'], 2)} nV s |"]
         text += ["", "The wake-up peak is the largest VOUT above the settled code-128 level before the first code change, "
                  "from the function bench. The carry glitch is the largest excursion outside the band of the two settled "
-                 "levels, over carries to every bit from 1 to 9 in both directions, from the carry bench at each corner "
-                 f"({', '.join(main.label('carry', corner) for corner in glitches)}). Where it exceeds 1 LSB the "
-                 "row is unmet, as the results table shows.", ""]
+                 "levels, over carries to every bit from 1 to 9 in both directions, the worse of the carry and carry_low "
+                 "benches at each corner "
+                 f"({', '.join(main.label(bench, corner) for corner in glitches for bench in CARRY_BENCHES)}). "
+                 "Where it exceeds 1 LSB the row is unmet, as the results table shows.", ""]
     if settle:
         text += [f"![Full-scale step]({settle})", "",
                  "The full-scale step writes every CODE pin together, from code 0 to 1023 and back.", ""]

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work began, by reading and arithmetic against the specification, the locked
 limits and the kit's models. A second reading of the plan added two cases, and a review of the first cut's
 waveforms and of the plan for the drawn ladder added the last section. Each row gives the failing case, its
-severity, the fix carried into the design, and the run that covers it.
+severity, the fix carried into the design, and the run that covers it. A figure in the last column is the worst
+over the corners that its row is judged at, from the clean-clone sign-off run of revision 3732443 unless another run
+is named.
 
 Serious findings
 ----------------
@@ -23,19 +25,19 @@ Serious findings
      - serious
      - The buffer is specified by its follower error, gain and common-mode terms together, within 0.1 LSB of its
        own end-point line over 0.15 to 1.2 V at every corner.
-     - ``follower`` bench (row ``follower_error``), ``inl`` row
+     - ``follower`` bench (row ``follower_error``, 0.021 LSB at ff), ``inl`` row (0.187 LSB at ss)
    * - Every held-on ladder gate follows AVDD. Through 25 kOhm at LOUT their gate charge alone gives about
        -44 dB at 100 kHz, which leaves the psrr row less than 1 dB of margin.
      - serious
      - Held-on FETs sit at the cell end away from LOUT and the binary nodes, and the ON line is fed from AVDD
        through ``cadrung_hold``, a kit resistor and MIM low-pass at 15 kHz.
-     - ``psrr`` row
+     - ``psrr`` row, 65.7 dB at ff
    * - A start-up bench that ramps AVDD from 0 V starts the bias without its start-up branch, so the row
        would pass with the branch cut.
      - serious
      - The ``startup`` bench holds AVDD steady, takes the bias from its power-down state and raises EN with a
        real edge. The ramp from 0 V is printed beside it.
-     - ``bias_startup`` row and the fault ``bias_startup_open``
+     - ``bias_startup`` row, 0.23 us at ss, and the fault ``bias_startup_open``, caught at 50 us
    * - The spur, active and psrr figures never look at VOUT. With a bad operating point the clamp holds VOUT at
        AVSS and all three pass with the DAC asleep.
      - serious
@@ -44,19 +46,20 @@ Serious findings
        150 uA) that void the run. Operating-point benches refuse ngspice's transient fallback. The static
        bench, which also runs under mismatch, holds midscale within 8 LSB of its own end-point line and the
        span within 2 %, so the untrimmed offset does not void a sample.
-     - guards in every bench, ``cadrung.benchpost``
+     - guards in every bench, ``cadrung.benchpost``; the spur, active and psrr rows (0.0029 LSB, 54.4 uA and
+       65.7 dB)
    * - With AVDD up and DVDD at 0 V the shifters' pull-downs are all off, so the legs, clamp and enables take
        random states while PD is high.
      - serious
      - ``cadrung_pdshifter`` falls to power-down whenever DVDD is absent, with no current in power-down, and its
        PD_AV parks every shifter. PD must stay high until both supplies are in range.
-     - ``sequencing`` bench at ss and ff (rows ``sequencing_current`` and ``sequencing_output``), and the
-       power-down shifter's delay in the ``shifter`` bench (row ``pdshifter_delay``)
+     - ``sequencing`` bench at ss and ff (rows ``sequencing_current`` and ``sequencing_output``, 0.437 uA and
+       1.93 mV), and the power-down shifter's delay in the ``shifter`` bench (row ``pdshifter_delay``, 1.86 ns)
    * - No run reaches the shifter's hardest flip (fs, -40 C, DVDD 1.62 V, AVDD 3.6 V), where a stuck segment is
        a 128 LSB error.
      - serious
      - A shifter block bench loaded by its driver, both edges, with the delay held to 20 ns.
-     - ``shifter`` bench (row ``shifter_delay``), run at fs and -40 C outside CI
+     - ``shifter`` bench (row ``shifter_delay``, 2.73 ns at ss), run at fs and -40 C outside CI
 
 Minor findings
 --------------
@@ -71,20 +74,20 @@ Minor findings
    * - At the buffer enable the second stage can lift VOUT against a weak clamp.
      - The clamp is an nfet_g5v0d10v5 of W = 20 um, under 10 mV at the output stage's current, and the
        pull-up's drain node is parked at AVSS while the buffer is off, so the enable dumps no charge on VOUT.
-     - ``wakeup`` prints ``clamp_mv`` before release
+     - ``wakeup`` prints ``clamp_mv`` before release, 7.8 mV at ff
    * - The clock gate draws current with CLK running in power-down.
      - Budgeted, and measured with CLK running.
-     - ``pd_current`` row
+     - ``pd_current`` row, 0.410 uA at ff
    * - A DC sweep can accept a transient-fallback point.
      - The fallback voids an operating-point run.
      - ``static`` bench post step
    * - A wake-up measure can fail on an overdamped edge or take a short final value.
      - The final value is taken from the first window after READY whose slope is below 0.01 LSB/us, and the
        last exit from the band is timed from both sides.
-     - ``wakeup`` bench
+     - ``wakeup`` row, 5.64 us at ss
    * - PD released while CLK is stopped waits for the first edge.
      - The sequence counts from the first CLK edge after release.
-     - datasheet
+     - datasheet; the ``logic_bench`` row stops and restarts CLK inside each step, 0 failed checks
    * - A negative buffer offset can saturate the buffer while clamped.
      - A few mismatch samples of the wake-up, once, outside CI.
      - five samples of the wake-up at code 0 at tt and ss, ``make crossings``
@@ -93,16 +96,16 @@ Minor findings
      - every transient bench
    * - Slew falls at ss with the bias current.
      - The tail is sized for 2 V/us at ss.
-     - ``settling`` row
+     - ``settling_stretch`` row, 7.65 us at ss, unmet and listed in signoff/pending
    * - The model covers codes 0 to 127, where the output stage leaves saturation.
      - The model takes the buffer's transfer from a follower sweep from 0 V.
-     - ``model_agreement`` and ``model_agreement_fine`` rows, [[agreement]]
+     - ``model_agreement`` and ``model_agreement_fine`` rows, 0.0016 LSB at code 4
    * - Reference current peaks near code 469, not at midscale.
      - 0.09 LSB is budgeted for the 10 Ohm source.
-     - ``inl`` row
+     - ``inl`` row, 0.187 LSB at ss
    * - Bus resistance is not simulated by a capacitance-only extraction.
      - VREF and AVSS buses are sized by hand below 2 Ohm.
-     - ``ladder_bus`` row
+     - ``ladder_bus`` row, 1.30 Ohm
 
 Second reading
 --------------
@@ -121,13 +124,13 @@ Second reading
      - The function bench voids the run unless every ladder gate line (BR and SR) matches its CODE bit in every
        window. Its codes 597, 307 and 783 were later dropped for run time, and a reversed b[6:0] is now caught by
        the carry benches, whose every one-code carry must step by one code in its direction.
-     - ``function``, ``function_tt``, ``carry_glitch`` and ``carry_glitch_low`` rows
+     - ``function`` and ``function_tt`` rows (0.186 LSB at ff), ``carry_glitch`` and ``carry_glitch_low`` rows
    * - The ON line can still be charging when PD is released just after AVDD comes up, so the held-on FETs
        are starved at code 1023.
      - serious
      - A PMOS in ``cadrung_hold`` bypasses the filter resistor while PD_AVB is low, so ON follows AVDD in
        power-down.
-     - ``wakeup_ramp`` bench
+     - ``wakeup_ramp`` row, 5.64 us at ss
 
 Review of the first cut
 -----------------------
@@ -149,31 +152,32 @@ was read against the design.
      - serious
      - While the clamp is on, the buffer's first-stage mirror is grounded, so the output NMOS stays on and VOUT
        rises from below at release.
-     - ``wakeup_kick`` row at code 0 and ``wakeup_kick128`` row, every corner, [[kick]] and [[kick128]]
+     - ``wakeup_kick`` row at code 0 and ``wakeup_kick128`` row, every corner, -0.06 LSB and 0.30 LSB at ff
    * - At the carries 127/128 and 511/512 a thermometer leg reached LOUT before the binary section, and VOUT
        moved 6 to 8.5 LSB through the filter.
      - serious
      - A delay-line driver for each thermometer leg, with separate turn-on and turn-off taps matched to the
        extracted binary section. The peak is taken outside the band of the two settled levels on either side,
        so an over-corrected repair still shows.
-     - ``carry_glitch`` and ``carry_glitch_low`` rows, now over every carry, [[glitch]], listed in
-       signoff/pending
+     - ``carry_glitch`` and ``carry_glitch_low`` rows, now over every carry, 2.00 LSB at ff (575 to 576) and
+       3.04 LSB at ff (527 to 528), unmet and listed in signoff/pending
    * - With capacitance-only extraction no run sees the buses' resistance, and a minimum-width metal1 bus
        124 um long costs 1 LSB.
      - serious
      - The VREF and AVSS buses are metal2 bands sized by hand, and a command bench reads their resistance from
        the GDS.
-     - ``ladder_bus`` row and the fault ``ladder_vref_band_narrow``
+     - ``ladder_bus`` row, 1.30 Ohm, and the fault ``ladder_vref_band_narrow``, caught at 18.4 Ohm
    * - A model agreement taken over codes 128 to 1023 would miss the output floor at codes 0 to 2.
      - serious
      - The static bench sweeps from code 0 and prints the floor and the first usable code, and the model will be
        compared from code 0.
-     - ``static`` bench (``floor_mv``, ``usable_code``) and the ``model_agreement`` rows from code 0
+     - ``static`` bench (``floor_mv``, ``usable_code``: 13.6 mV and code 28 at ff) and the ``model_agreement``
+       rows from code 0 (0.0016 LSB at code 4)
    * - A slip in the ladder's schematic cannot be the model's planted fault once the extracted ladder is
        simulated.
      - serious
      - The second circuit fault is planted in the buffer, which stays schematic.
-     - the fault ``buffer_pair_narrow``, caught by the ``follower_error`` row
+     - the fault ``buffer_pair_narrow``, caught by the ``follower_error`` row at 0.162 LSB at tt
    * - CI ran 1827 s against 30 minutes before the new runs, with the static bench at 170 to 254 s a run.
      - serious
      - The static sweep runs as a transient of one-second steps, new cases are folded into existing runs, and
@@ -191,11 +195,11 @@ was read against the design.
      - minor
      - The spur deck returns the grounds through a package model with the substrate between them, and takes the
        1 MHz part apart from the drift.
-     - ``spur`` row
+     - ``spur`` row, 0.0029 LSB at ss
    * - The output bottoms out near 7.6 mV at tt, so the lowest codes lie several LSB high.
      - minor
      - No change, since it lies outside the specified range. The usable range is stated.
-     - ``static`` bench (``usable_code``)
+     - ``static`` bench (``usable_code``, code 28 at ff)
    * - At the bias enable the AVDD current peaks at 2.4 (tt) to 3.4 (ss) times its settled value for about
        0.35 us, and VIN kicks by 63 to 82 mV at the buffer enable.
      - minor
@@ -223,14 +227,14 @@ README's results table.
      - serious
      - A row of the project's own holds the agreement to 0.02 LSB over every code, and two tests build the wrong
        models from a stored fit at tt and show each failing it (0.166 LSB at code 683 and 0.078 LSB at code 592).
-     - ``model_agreement_fine`` row, [[agreement]]; ``tests/test_model.py``
+     - ``model_agreement_fine`` row, 0.0016 LSB at code 4; ``tests/test_model.py``
    * - Under load the spur run at ss passed signoff's 30-minute run limit. Every transient bench ran the whole
        13.5 us wake-up and then waited 10 us after READY, at 12 to 40 s of CPU a simulated microsecond.
      - serious
      - The sequence takes 6.5 us, each count set by the block's settled state at ss. Final values come from the
        first window after READY whose slope is below 0.01 LSB/us, and a run with no such window fails. CLK stops
        after READY in the benches of code steps, and the carries run in two decks.
-     - ``wakeup_fast`` row, [[wakeup]]; CI time and each run's CPU time in the README, [[budget]]
+     - ``wakeup_fast`` row, 5.64 us at ss; CI time and each run's CPU time in the README, [[budget]]
    * - Budgets of CPU that the bench rules cannot meet: with the whole wake-up and a 10 us wait in every
        transient bench, the whole CI would take 29 to 35 minutes with the new modes. A wake-up stored once and
        shared by the benches was proposed.
@@ -243,19 +247,20 @@ README's results table.
      - serious
      - The carry rows walk a carry to every bit from 1 to 9 in both directions, in two decks, and the glitch
        measure refuses a carry whose settled step is not one code, so a swapped bit line voids the run.
-     - ``carry_glitch`` and ``carry_glitch_low`` rows, [[glitch]]
+     - ``carry_glitch`` and ``carry_glitch_low`` rows, 2.00 and 3.04 LSB at ff, unmet and listed in
+       signoff/pending
    * - The wake-up kick row read code 0, where the loop is open and VOUT approaches its floor from below, so it
        read below zero at every corner.
      - minor
      - Code 0 keeps its row for the open-loop leap, now against the settled level at code 0, and a second row holds
        the peak at code 128, where the loop is closed. Codes 1, 64, 300 and 1023 were read at ss and ff, with
        no overshoot above 0.12 LSB.
-     - ``wakeup_kick`` row, [[kick]]; ``wakeup_kick128`` row, [[kick128]]
+     - ``wakeup_kick`` row, -0.06 LSB at ff; ``wakeup_kick128`` row, 0.30 LSB at ff
    * - The settling bench took its low level at ss while VOUT still fell 0.117 LSB/us, so the recorded 6.37 us
        read short.
      - minor
      - The low level now comes from the first settled window after the step.
-     - ``settling_stretch`` row, [[settle]], unmet at ss and listed in signoff/pending
+     - ``settling_stretch`` row, 7.65 us, unmet at ss and listed in signoff/pending
    * - The datasheet's stamp named the revision that wrote it, not the one whose runs it shows, and two of its
        cells were stale against the pending list. Its wake-up plot could not show the 1 LSB band.
      - minor

@@ -54,16 +54,15 @@ at code 0 (7.6 mV at tt, 13.6 mV at ff), so the lowest codes lie several LSB abo
 
 ## Results
 
-Every figure below comes from the `signoff run` that `make datasheet` started on a clean clone of revision
-4f1fd9c; the CI run of ebbff17 before it gave the same figures for every row that both hold. The ladder is its
-extracted layout (Magic, capacitance only) in every bench, the mismatch samples included. Every other block is its
-schematic, with junction areas and estimated wire loads, and the logic runs as synthesised kit cells. The corners
-are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors and capacitors) and ff (3.6 V, 85 C, low resistors and
-capacitors), with DVDD at 1.8, 1.62 and 1.98 V. A dash marks a corner that the row is not judged at, so CI does
-not run it. Rows marked model come from the Python model, fitted in the model bench (see The model below). The
-sign-off table calls the rows of `signoff/cadrung.toml` met on the schematic, since every block but the ladder is
-one, while the netlist that it simulates holds the extracted ladder. `doc/datasheet.md` holds the same table with
-the plots.
+Every figure below comes from the `signoff run` of `make check` on a clean clone of revision 3732443, with the
+datasheet written from the same runs. The ladder is its extracted layout (Magic, capacitance only) in every bench,
+the mismatch samples included. Every other block is its schematic, with junction areas and estimated wire loads,
+and the logic runs as synthesised kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors
+and capacitors) and ff (3.6 V, 85 C, low resistors and capacitors), with DVDD at 1.8, 1.62 and 1.98 V. A dash
+marks a corner that the row is not judged at, so CI does not run it. Rows marked model come from the Python model,
+fitted in the model bench (see The model below). The sign-off table calls the rows of `signoff/cadrung.toml` met on
+the schematic, since every block but the ladder is one, while the netlist that it simulates holds the extracted
+ladder. `doc/datasheet.md` holds the same table with the plots.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -72,38 +71,45 @@ the plots.
 | INL, worst of 30 mismatch samples | 0.400 LSB | - | - | 1 LSB |
 | DNL, worst of 30 mismatch samples | 0.219 LSB | - | - | 0.5 LSB |
 | INL of the ladder alone (`signoff/cadrung_ladder.toml`) | 0.166 LSB | 0.183 LSB | 0.169 LSB | 1 LSB |
-| Largest settled error of ten codes written through the digital interface | 0.152 LSB | 0.192 LSB | 0.163 LSB | 1 LSB |
-| Wake-up, PD release to within 1 LSB of final at code 1023 | 10.86 us | 11.15 us | 10.53 us | 20 us |
-| Full-scale settling to 0.5 LSB, codes 0 and 1023 (stretch) | 4.49 us | 6.37 us, unmet | 2.92 us | 5 us |
+| Largest settled error of seven codes written through the digital interface | 0.165 LSB | 0.169 LSB | 0.186 LSB | 1 LSB |
+| Wake-up, PD release to within 1 LSB of final at code 1023 | 5.35 us | 5.64 us | 5.02 us | 20 us |
+| Full-scale settling to 0.5 LSB, codes 0 and 1023 (stretch) | 4.49 us | 7.65 us, unmet | 2.91 us | 5 us |
 | Phase margin at 5 pF | 85.1 deg | 86.6 deg | 83.1 deg | 50 deg |
 | Bias start-up from its power-down state | 0.20 us | 0.23 us | 0.17 us | 5 us |
 | AVDD rejection at 100 kHz, midscale | 67.2 dB | 67.5 dB | 65.7 dB | 40 dB |
-| Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0026 LSB | 0.0004 LSB | 0.0025 LSB | 0.5 LSB |
+| Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0027 LSB | 0.0029 LSB | 0.0025 LSB | 0.5 LSB |
 | Active AVDD current | 54.4 uA | - | - | 200 uA |
-| Power-down current of AVDD, DVDD and VREF | - | - | 0.412 uA | 1 uA |
-| Peak of VOUT above its final level in the wake-up at code 0 (own row) | -0.03 LSB | -0.45 LSB | -0.01 LSB | 1 LSB |
-| Glitch at the major carries, outside the band of the two levels (own row) | 0.95 LSB | 1.30 LSB, unmet | 1.19 LSB, unmet | 1 LSB |
-| Wake-up with PD released as AVDD reaches 3.0 V (own row) | - | 11.15 us | - | 20 us |
-| Supply current with AVDD first and with DVDD first, PD held (own row) | - | 0.117 uA | 0.438 uA | 1 uA |
-| Largest VOUT while the supplies come up in either order (own row) | - | 1.93 mV | 1.36 mV | 10 mV |
+| Power-down current of AVDD, DVDD and VREF | - | - | 0.410 uA | 1 uA |
+| Wake-up within 8 us, the shortened sequence (own row) | 5.35 us | 5.64 us | 5.02 us | 8 us |
+| Peak of VOUT above its settled level in the wake-up at code 0, loop open (own row) | -0.17 LSB | -0.32 LSB | -0.06 LSB | 1 LSB |
+| Peak of VOUT above its settled level in the wake-up at code 128, loop closed (own row) | 0.20 LSB | 0.10 LSB | 0.30 LSB | 1 LSB |
+| Glitch of the carries to bits 6 to 9, up and down, outside the band of the two levels (own row) | 1.30 LSB, unmet | 1.40 LSB, unmet | 2.00 LSB, unmet | 1 LSB |
+| Glitch of the carries to bits 1 to 5, up and down (own row) | 2.52 LSB, unmet | 2.09 LSB, unmet | 3.04 LSB, unmet | 1 LSB |
+| Wake-up with PD released as AVDD reaches 3.0 V (own row) | - | 5.64 us | - | 20 us |
+| Supply current with AVDD first and with DVDD first, PD held (own row) | - | 0.117 uA | 0.437 uA | 1 uA |
+| Largest VOUT while the supplies come up in either order (own row) | - | 1.93 mV | 1.37 mV | 10 mV |
 | Buffer follower error from its own end-point line (own row) | 0.013 LSB | 0.009 LSB | 0.021 LSB | 0.1 LSB |
 | Level shifter and driver delay, worst edge (own row) | 2.27 ns | 2.73 ns | 1.99 ns | 20 ns |
 | PD to PD_AV through the power-down shifter, worst edge (own row) | 1.69 ns | 1.86 ns | 1.56 ns | 20 ns |
 | Largest resistance of the drawn VREF and AVSS buses (own row) | 1.30 Ohm | - | - | 2 Ohm |
 | Model INL against transistor INL, largest difference over every code (model) | 0.0016 LSB | - | - | 0.25 LSB |
+| The same, held to 0.02 LSB so that a model without its ladder fails (model, own row) | 0.0016 LSB | - | - | 0.02 LSB |
 | Model Monte Carlo yield of INL within 1 LSB, 10,000 seeds (model, stretch) | 100 % | - | - | recorded |
 | Output noise, 10 Hz to 1 MHz, from .noise (model, stretch) | 94.1 uV | - | - | recorded |
 
 The logic's rows are judged once, since no process corner applies to them (see The logic below).
 
-A negative wake-up peak means that VOUT never passes its final level and is still rising from below at the end
-of the window. At code 128 the peak is 0.20 LSB at tt, 0.10 LSB at ss and 0.29 LSB at ff (`kick128_lsb` of the
-`function` bench), the ordinary overshoot of a small step.
+A negative wake-up peak means that VOUT never passes its settled level. At code 0 the loop is open, since the
+output sits on the buffer's floor, and VOUT rises to the floor from below; at code 128 the loop is closed and the
+peak is the ordinary overshoot of a small step. Codes 1, 64, 300 and 1023 were read at ss and ff in runs of the
+wake-up deck by hand on top of revision c4586a6 with this sequence, with no overshoot above 0.12 LSB.
 
-The RC filter smooths the code steps but does not remove the glitch of the major carries, 127 to 128 and 511 to
-512 in both directions. The delay lines of the thermometer legs bring it from 6 to 8.5 LSB down to 0.95 LSB at
-tt, 1.30 LSB at ss and 1.19 LSB at ff, with an impulse of 0.40, 0.76 and 0.15 nV s. The own row's limit of 1 LSB
-is missed at ss and ff, and the row stands in `signoff/pending` with its three recorded attempts.
+The RC filter smooths the code steps but does not remove the glitch of a carry. The carry benches walk a carry
+to every bit from 1 to 9, up and down, each from and to a settled level, and take the largest excursion outside
+the band of the two levels. The delay lines of the thermometer legs bring the major carries from 6 to 8.5 LSB
+down to about 1 LSB, but the binary legs have no matched delays: the worst carries are 575 to 576 (1.30 LSB at tt,
+2.00 LSB at ff), 768 to 767 at ss (1.40 LSB), and 527 to 528 (2.52, 2.09 and 3.04 LSB), where b0 to b3 leave the
+reference before b4 arrives. Both rows stand in `signoff/pending`.
 
 The offset is untrimmed. Over the 30 mismatch samples, VOUT at code 128 lies 0.25 LSB above its ideal level on
 average, with a standard deviation of 2.9 LSB (3.4 mV) and a range of -4.5 to 6.8 LSB. The output floor at code
@@ -158,8 +164,8 @@ signoff netlist and `spice/cadrung_core.spice`, and fits the model from those ru
 | Output noise, 10 Hz to 1 MHz | 94.1 uV rms |
 | Noise density at 1 kHz | 440.6 nV/rtHz |
 
-These figures come from the model bench of the `signoff run` that `make datasheet` started on a clean clone of
-revision 4f1fd9c. The comparison takes both INLs from the end-point line through codes 128 and 1023 and includes
+These figures come from the model bench of the `signoff run` of `make check` on a clean clone of revision
+3732443. The comparison takes both INLs from the end-point line through codes 128 and 1023 and includes
 the floor at codes 0 to 2. At ss, one `make model CORNER=ss` run at revision daeda7e gave an agreement of 0.0035
 LSB (at code 2), a transistor INL of 0.187 LSB and a yield of 100 %.
 
@@ -178,7 +184,7 @@ the plan's budget of 50 uV for the buffer, while the ladder (16.5 uV with its sw
 stay within their 45 uV together, and the bias gave 14.9 uV. The item stands in `signoff/pending`.
 
 The planted fault `tests/faults/buffer_pair_narrow.patch` draws the buffer's input pair 1.6 um wide in place of 16
-um. In the faults check of the run of 4f1fd9c it failed the follower error row at tt and ss (0.162 and 0.135 LSB
+um. In the faults check of the run of 3732443 it failed the follower error row at tt and ss (0.162 and 0.135 LSB
 against 0.1 LSB), and in one `make model CORNER=tt` run with the patch applied to a copy of revision c1099c5 it
 moved the model's INL from 0.174 to 0.321 LSB, its offset sigma from 4.27 to 15.7 mV and its noise from 94 to 266
 uV.
@@ -208,11 +214,11 @@ bench, which prints the worst slacks of both corners and the sum of routing, DRC
 |---|---|---|
 | Failed checks of the logic testbench | 0 | 0 |
 | Unknown outputs in the reset test | 0 | 0 |
-| Worst setup slack, slow and fast corners, 5 % derate | 8.12 ns | 0 ns |
+| Worst setup slack, slow and fast corners, 5 % derate | 8.15 ns | 0 ns |
 | Worst hold slack, slow and fast corners, 5 % derate | 0.157 ns | 0 ns |
 | Routing, DRC and antenna violations | 0 | 0 |
 
-These figures come from the same `signoff run` of revision 4f1fd9c. The planted fault
+These figures come from the same `signoff run` of revision 3732443. The planted fault
 `tests/faults/logic_ready_early.patch` raises READY one edge early, and the logic bench reports it as failures.
 
 The power-down current row simulates the synthesised netlist of 49 cells. The routed netlist adds six clock
