@@ -182,7 +182,8 @@ was read against the design.
      - serious
      - The static sweep runs as a transient of one-second steps, new cases are folded into existing runs, and
        ``make check`` runs the two configurations side by side.
-     - CI time in the README, [[budget]]
+     - CI time in the README, 1513 s for the whole CI of 5cf5a6d, 13 s over the 25 minutes aimed at and listed in
+       signoff/pending
    * - The ON line is pumped about 200 mV above AVDD at clamp release and dips about 120 mV at a major carry,
        and after a dip of AVDD to 1 V it is still 0.6 V low 10 us later.
      - minor
@@ -234,7 +235,8 @@ README's results table.
      - The sequence takes 6.5 us, each count set by the block's settled state at ss. Final values come from the
        first window after READY whose slope is below 0.01 LSB/us, and a run with no such window fails. CLK stops
        after READY in the benches of code steps, and the carries run in two decks.
-     - ``wakeup_fast`` row, 5.64 us at ss; CI time and each run's CPU time in the README, [[budget]]
+     - ``wakeup_fast`` row, 5.64 us at ss; CI time and each run's CPU time in the README, 1513 s
+       and 662 s for the spur at ss, over 1500 s and 600 s and listed in signoff/pending
    * - Budgets of CPU that the bench rules cannot meet: with the whole wake-up and a 10 us wait in every
        transient bench, the whole CI would take 29 to 35 minutes with the new modes. A wake-up stored once and
        shared by the benches was proposed.
@@ -278,3 +280,43 @@ README's results table.
      - minor
      - open: these come with the drawn signal path
      - not built yet
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+These findings concern parts not built yet. Each stays open until its part is built, and no run covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A header switch that cuts the logic's rail in power-down, sized for the clock-edge current, leaks 0.5 to
+       1 uA at ff and 85 C, more than the 0.39 uA of the logic it removes, most of which is CLK toggling the
+       synchroniser and the clock gate.
+     - serious
+     - Planned: CLK stopped at the logic's entry while PD is high, and the power-down current budgeted by line.
+     - open: not built; the ``pd_current`` row holds today's 0.410 uA at ff
+   * - In a mode that leaves the output high-impedance, a clamp that closes at the release grounds a pin that
+       another source holds, drawing milliamperes.
+     - serious
+     - Planned: in that mode the clamp stays open throughout, and the datasheet gives the handover order.
+     - open: the mode is not built
+   * - A ramp mode compared with the ideal ramp could never meet its row, since the filter and buffer lag it by
+       1.6 LSB at tt and the carry glitch adds more.
+     - serious
+     - Planned: compare with the ideal ramp delayed by a fitted lag, and hold the slope.
+     - open: the mode is not built
+   * - Below code 28 at ff the loop gain falls under 0 dB near code 8, the known floor, which the datasheet does
+       not give per corner.
+     - minor
+     - The floor and first usable code are printed per corner by the static bench.
+     - ``static`` bench (``floor_mv``, ``usable_code``: 13.6 mV and code 28 at ff); the loop gain per corner is
+       open
+   * - The noise budget left out the bias, which gives 14.9 uV.
+     - minor
+     - Planned with the buffer's redesign: buffer 45, ladder and filter 35 and bias 15 uV, 59 uV in all.
+     - open: the ``model_noise`` row records 94.1 uV with no limit, listed in signoff/pending as budget:noise

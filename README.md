@@ -55,7 +55,7 @@ at code 0 (7.6 mV at tt, 13.6 mV at ff), so the lowest codes lie several LSB abo
 ## Results
 
 Every figure below comes from the `signoff run` of `make check` on a clean clone of revision 3732443, with the
-datasheet written from the same runs. The ladder is its extracted layout (Magic, capacitance only) in every bench,
+datasheet written from the same runs; the whole CI run of 5cf5a6d gave the same figure for every row. The ladder is its extracted layout (Magic, capacitance only) in every bench,
 the mismatch samples included. Every other block is its schematic, with junction areas and estimated wire loads,
 and the logic runs as synthesised kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors
 and capacitors) and ff (3.6 V, 85 C, low resistors and capacitors), with DVDD at 1.8, 1.62 and 1.98 V. A dash
@@ -259,35 +259,60 @@ Magic's technology file.
 
 ## Simulation time
 
-Each bench prints its CPU time at the end of its log, beside the budget of the plan. The figures below are from
-the CI run of ebbff17, at tt unless named, and those of the model, logic and flow benches from the run of 4f1fd9c. The static bench steps the code once a second in a transient, because under
-the HSPICE compatibility mode that `signoff` sets for ngspice, a DC sweep solves every point from a cold start.
-The transient benches run about 12 s of CPU per simulated microsecond with the 4 MHz clock running, and every one
-of them must pass the whole wake-up first.
+Each bench prints its CPU time at the end of its log, beside the budget of the plan for that bench. The figures
+below are from one whole CI run, `.ci/run` on a clean clone of revision 5cf5a6d with an empty HOME, on 8 cores with
+nothing else running. The static bench steps the code once a second in a transient, because under the HSPICE
+compatibility mode that `signoff` sets for ngspice, a DC sweep solves every point from a cold start. Every
+transient bench runs its own wake-up of 6.5 us from PD release, with the 4 MHz clock, and takes its final values
+from the first window after READY in which VOUT has settled; the benches of code steps stop CLK after READY.
 
-| Bench | CPU in CI | Budget |
-|---|---|---|
-| static | 32 s at tt, 38 s at ss, 191 s at ff, 23 to 47 s a mismatch sample | 60 s |
-| function | 849 s (849 to 906 s over corners) | 240 s |
-| wakeup | 423 s (423 to 435 s) | 180 s |
-| wakeup_ramp (ss) | 497 s | 180 s |
-| settling | 692 s (673 to 713 s) | 180 s |
-| spur | 933 s (870 to 933 s) | 180 s |
-| active | 413 s | 180 s |
-| powerdown (ff) | 128 s | 180 s |
-| sequencing (ss, ff) | 67 s and 86 s | 60 s |
-| stability, psrr, startup, follower | under 5 s | 20 to 60 s |
-| shifter | 21 s | 60 s |
-| model | 127 s (84 s in ngspice, 43 s in Python) | 5 min |
-| logic, flow | 2 s and about 80 s of place and route | 10 min |
+| Bench | CPU in CI at its slowest corner | Other corners | Bench's own budget |
+|---|---|---|---|
+| static | 208 s at ff | 35 s at tt, 37 s at ss, 26 to 55 s a mismatch sample | 60 s |
+| function | 340 s at ss | 290 and 304 s | 240 s |
+| carry | 419 s at ss | 350 and 410 s | 600 s |
+| carry_low | 440 s at ss | 404 and 361 s | 600 s |
+| wakeup | 257 s at tt | 246 and 255 s | 180 s |
+| wakeup_ramp | 392 s at ss | - | 180 s |
+| settling | 434 s at ss | 424 and 420 s | 180 s |
+| spur | 662 s at ss | 582 and 583 s | 180 s |
+| active | 213 s at tt | - | 180 s |
+| powerdown | 161 s at ff | - | 180 s |
+| sequencing | 92 s at ff | 88 s at ss | 60 s |
+| shifter | 29 s at ff | 28 and 23 s | 60 s |
+| stability, psrr, startup, follower | under 5 s | under 5 s | 20 to 60 s |
+| model | 180 s at tt, 47 s of it in Python | - | 5 min |
+| logic, flow | 2 s, and 77 s of place and route | - | 10 min |
 
-The CI run of ebbff17 took 1793 s on 8 cores, 192 minutes of CPU, with both configurations side by side. With the
-model, the logic and flow benches and two more planted faults, the CI run of 3449235 on a clean clone took 1958 s,
-and the cadrung configuration alone 1932 s, over the 30 minutes aimed at; the item stands in `signoff/pending`.
-Every bench runs slower in CI than alone, because eight simulations share the machine (the static bench takes 18 s
-at tt alone), and the transient benches run three to five times their budgets, because every one of them must run
-the whole wake-up with the 4 MHz clock. At ff the static bench stays over its budget, because ngspice rejects the
-step into about 190 of the codes and recovers through short steps.
+That run took 1513 s from start to end, with 159 minutes of CPU in the cadrung configuration's simulations, and
+passed. It misses the plan's 25 minutes by 13 s, and the spur run at ss passes the plan's 10 minutes of CPU for a
+single run by 62 s, so both stand in `signoff/pending` under budget:ci with the attempts made. The CI run of
+3449235, with the 13.5 us wake-up and a fixed wait of 10 us after READY, took 1958 s. The spur bench costs more
+than the others for the same run length because the DVDD ripple and the clock drive the package model of the grounds
+at every edge. At ff the static bench stays over its budget, because ngspice rejects the step into about 250 of the
+codes and recovers through short steps (budget:static_ff in `signoff/pending`). Every bench runs slower in CI than
+alone, since eight simulations share the machine, and the same bench's CPU time moved by up to 30 % between clean
+runs of the same revision on this machine (the clean-clone signoff runs of 6d86125 and 3732443).
+
+No solver setting of any bench was changed to save time. These were tried, each by `signoff sim` at one or two
+corners, the spur trials on top of revision 3732443 and the others during the change that became 1d0acca, and
+none but the first was kept:
+
+| Setting tried | Bench | Figure moved | CPU |
+|---|---|---|---|
+| CLK stopped after READY (kept: a stimulus, not a solver setting) | function, tt | error 0.14262 to 0.14262 LSB, kick128 unchanged to 0.0001 LSB | 619 to 297 s |
+| itl4 500 in place of 100 | static, ff | levels within 0.0006 LSB | 226 to 353 s |
+| itl4 30 | static, ff | levels within 0.0006 LSB | 226 to 230 s |
+| codes stepped in Gray order | static, ff | levels within 0.0006 LSB | 226 to 282 s |
+| DVDD ripple from 5 us in place of 0 | spur, tt | 0.00274 to 0.00273 LSB | 545 to 531 s (batch 1) |
+| two ripple periods in a 10 us run in place of four in 12 us | spur, ss and tt | 0.00288 to 0.00491 LSB at ss, 0.00274 to 0.00272 LSB at tt | 514 s at tt (batch 2) against 545 s (batch 1) |
+| ngspice's default vntol in place of 1e-7 | spur, tt | 0.00274 to 0.00273 LSB | 604 s (batch 2) against 545 s (batch 1) |
+| largest step 5 ns, then 10 ns, in place of 2 ns | spur, ss | 0.00288 to 0.00288 and 0.00288 LSB | 600 to 588 and 521 s (batch 3) |
+| the same at tt | spur, tt | 0.00274 to 0.00272 and 0.00272 LSB | 565 and 558 s (batch 3, no run of the deck as it is) |
+
+The static trials ran beside seven other runs, and the spur trials in three batches of four or five runs at once,
+so their CPU times compare only within a batch. The longest benches' rows of the project's own come first in
+`signoff/cadrung.toml`, since signoff starts the runs in the order of the rows; the locked rows come before them.
 
 ## Using it
 
