@@ -52,7 +52,7 @@ def sources(wake_code, changes):
             if new == level:
                 continue
             old_value, new_value = ("{dvdd}", "0") if level else ("0", "{dvdd}")
-            points.append(f"{time * 1e6:.4g}u {old_value} {{{time * 1e6:.4g}u + 2n}} {new_value}")
+            points.append(f"{time * 1e6:.4g}u {old_value} {{{time * 1e6:.4g}u + {EDGE * 1e9:g}n}} {new_value}")
             level = new
         lines.append(f"Vcode{bit} code{bit}_source 0 PWL({' '.join(points)})")
     for bit in reversed(range(BITS)):

@@ -213,13 +213,13 @@ def carries(time, level, code, lsb, window=SETTLED_WINDOW, bits=BITS):
 
 
 def bit_range(text):
-    """Bits as FIRST-LAST, from 1 to 9."""
+    """Bits as FIRST-LAST, within BITS."""
     try:
         first, last = (int(part) for part in text.split("-"))
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not FIRST-LAST") from None
-    if not 1 <= first <= last <= 9:
-        raise argparse.ArgumentTypeError(f"bits {text} lie outside 1 to 9")
+    if not BITS[0] <= first <= last <= BITS[1]:
+        raise argparse.ArgumentTypeError(f"bits {text} lie outside {BITS[0]} to {BITS[1]}")
     return first, last
 
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from cadrung import glitch
+
 ROOT = Path(__file__).resolve().parent.parent
 _spec = importlib.util.spec_from_file_location("gen_codes", ROOT / "benches" / "gen_codes.py")
 gen_codes = importlib.util.module_from_spec(_spec)
@@ -53,8 +55,7 @@ def test_carry_walks_hold_every_carry_both_ways():
     for name, bits in (("carry", range(6, 10)), ("carry_low", range(1, 6))):
         wake, changes, _ = gen_codes.WALKS[name]
         codes = [wake] + [code for _, code in changes]
-        found[name] = {((old ^ new).bit_length() - 1, "up" if new > old else "down")
-                       for old, new in zip(codes, codes[1:]) if abs(new - old) == 1}
+        found[name] = {glitch.carry(old, new) for old, new in zip(codes, codes[1:])} - {None}
         assert found[name] == {(bit, way) for bit in bits for way in ("up", "down")}, name
 
 
