@@ -73,10 +73,13 @@ let high = levels[1023]
 let gain_error_pct = ((high - low) / (895 * lsb) - 1) * 100
 let guard_error_lsb = (levels[512] - low - 384 * (high - low) / 895) / lsb
 let offset_lsb = (low - 128 * lsb) / lsb
+* Output error at midscale against the ideal level, the offset that a mismatch sample moves
+let offset_mv = (levels[512] - 512 * lsb) * 1000
 let iavdd_ua = currents[512] * 1e6
 print gain_error_pct
 print guard_error_lsb
 print offset_lsb
+print offset_mv
 print iavdd_ua
 if (abs(gain_error_pct) gt 2) or (abs(guard_error_lsb) gt 8) or (iavdd_ua lt 20) or (iavdd_ua gt 150)
   echo "guard failed: span, midscale level or AVDD current out of range"

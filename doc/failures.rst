@@ -295,3 +295,62 @@ The function bench's codes 597, 307 and 783, which gave each binary bit its own 
 deck within its run budget. A reversed b[6:0] is now caught by the carry benches: every one-code carry of the walk
 must step by one code in its direction, and with b[6:0] reversed the carry from 513 to 514 steps by -32 codes and
 voids the run. The function bench still compares every BR and SR line with its CODE bit.
+
+Input pair's body on AVDD couples AVDD into the filter
+------------------------------------------------------
+
+The first redesign of the buffer for its offset and noise budgets took a wide PMOS pair (W 150 um, L 6 um, 900
+um2 each) with its n-well on AVDD. The body effect raised its gate-source voltage by about 0.5 V at 0 V in, so a
+long NMOS mirror in strong inversion (W 40 um, L 20 um) kept the pair saturated while stage1 rose to 1.45 V. At
+tt the noise fell to 38.9 uV and the offset sigma to 0.58 mV, but the psrr bench gave 31.9 dB against its 40 dB:
+each pair device's 0.19 pF of gate-to-well capacitance couples AVDD into INP, whose source is the filter's 73
+kOhm behind the ladder. With the well on the ON line, the held-on gates' filtered AVDD, the bench gave 49.0 dB.
+The pair's body went back to its tail, and the mirror took W/L 20 (W 160 um, L 8 um), so that its gate sits 0.3
+V under the tail at 0 V in at every corner. All of these were runs of a scratch follower fixture and of the psrr
+bench at tt by hand.
+
+Folded first stage overshoots at a full-scale step
+--------------------------------------------------
+
+A folded-cascode first stage (the pair into NMOS sinks, NMOS cascodes, a PMOS cascode mirror on a resistor) gave
+a floor of 1.4 mV at code 0, a follower error under 0.003 LSB and 72.4 dB in the psrr bench at tt, but in the
+scratch follower fixture its rising full-scale step overshot 50 to 90 LSB at every corner and its fall to code 0
+took 10 to 19 us. Stage1 swings up to 3 V at the floor, and the large pair's gate charge is pushed into the
+filter's node when the tail catches up with the input after slewing. Two diode-connected NMOS holding stage1
+under about 1.5 V cut the fall to 3.5, 6.9 and 2.0 us (tt, ss, ff) but left the overshoot. It was not kept.
+
+First stage running ahead of the output on a rising step
+--------------------------------------------------------
+
+With the 900 um2 pair and 4 pF of Miller capacitance, a 24 uA tail made the rising full-scale step overshoot 65
+LSB at tt and 139 LSB at ss in the scratch follower fixture. Stage1 then falls faster than the pull-up can raise
+OUT, the output NMOS turns off, and the pair's gate charge lifts the filter's node when the tail catches up. With
+a 20 uA tail and a 40 uA pull-up the step was clean at 4.05 pF but overshot 16.6 LSB at ss with 3.5 pF and 2.7
+LSB with 4.6 pF, so the margin was thin both ways. The pull-up takes 50 uA, and the step stays clean from 3.2 to
+4.05 pF at every corner.
+
+Enable plateau above the floor at code 0
+----------------------------------------
+
+With the 50 uA pull-up, the buffer's enable sends the pull-up current into the clamp until stage1 has risen and
+the output NMOS takes it: 4.3 mV at ss against the 3.87 mV floor, so wakeup_kick read 0.385 LSB at ss in the
+settling bench, against -0.32 LSB before. Parking stage1 at AVDD while the buffer is off removed the plateau but
+gave a 4.85 mV spike at the enable instead (0.83 LSB). The clamp FET was widened from 20 to 30 um: the plateau
+is 3.3 mV at ss and the row reads -0.09 LSB there (runs of the settling and wakeup benches at ss by hand).
+
+Carry glitch: shields between the drawn ladder's lanes
+------------------------------------------------------
+
+The fourth attempt at the carry glitch began by timing the binary legs. In a scratch bench that steps the leg
+inputs of cadrung_core with 2 ns edges from the operating point, the switch gates of the carry from 527 to 528
+cross half of AVDD within 1.6 ns of each other at tt, 1.9 ns at ss and 1.5 ns at ff, every turn-on edge
+before every turn-off edge, while VOUT dips 2.65, 2.40 and 3.54 LSB the wrong way. With the ladder's
+schematic in place of its extraction the same carry dips 0.2 LSB at tt, and with the extraction's coupling
+capacitances from the legs' middle nodes to any other signal net put to ground it dips 0.31 LSB. The wrong-way
+glitch comes from the drawn ladder: each held-on top cell takes its leg's middle node down a 470 um metal3 lane,
+2.24 um from the next column's lane, which may carry a binary node (13 to 14 fF between b3_mid and N4, b2_mid and
+N5, b5_mid and N6). Metal3 shields in every column's free slot, tied through a metal2 strap to the dummy columns'
+AVSS lanes, cut the carry from 527 to 528 to 1.33 LSB at tt (DRC and LVS clean), but loaded the binary nodes, so
+the thermometer legs' delay lines no longer matched and the major carries rose to 5.4 to 5.9 LSB and the carries
+to bit 6 to 1.8 and 3.0 LSB. The shields were not kept. The next attempt is the shields with the thermometer
+lines timed again and delays for the binary legs sized from the shielded section's own response.
