@@ -490,7 +490,18 @@ def results_table(sheet):
             values = runs.values_of(name)
             judged = runs.status.get(name)
             cells = []
-            if spec.get("samples"):
+            if spec.get("samples") and spec.get("statistic"):
+                # A statistic over the samples is one figure at its corner, printed as 'tt, sigma of 30 samples'
+                for corner in CORNERS:
+                    found = [value for value in values if value["where"].startswith(corner + ", ")]
+                    if found:
+                        cells.append(f"{number(found[0]['value'])} {spec.get('unit', '')}, {spec['statistic']} of "
+                                     f"{spec['samples']}".replace("  ", " "))
+                    elif corner in spec.get("corners", ["tt"]):
+                        cells.append(None)
+                    else:
+                        cells.append("-")
+            elif spec.get("samples"):
                 for corner in CORNERS:
                     found = [value["value"] for value in values if value["where"].startswith(corner + " sample")]
                     if found:

@@ -77,7 +77,7 @@ Minor findings
      - ``wakeup`` prints ``clamp_mv`` before release, 7.8 mV at ff
    * - The clock gate draws current with CLK running in power-down.
      - Budgeted, and measured with CLK running.
-     - ``pd_current`` row, 0.410 uA at ff
+     - ``pd_current`` row, 0.412 uA at ff
    * - A DC sweep can accept a transient-fallback point.
      - The fallback voids an operating-point run.
      - ``static`` bench post step
@@ -95,8 +95,8 @@ Minor findings
      - Transient benches run at reltol 1e-5.
      - every transient bench
    * - Slew falls at ss with the bias current.
-     - The tail is sized for 2 V/us at ss.
-     - ``settling_stretch`` row, 7.65 us at ss, unmet and listed in signoff/pending
+     - The tail is 20 uA into the 4 pF Miller capacitor, 5 V/us, under the pull-up's 5.5 V/us into the load.
+     - ``settling_stretch`` row, 3.72 us at ss, met at every corner
    * - The model covers codes 0 to 127, where the output stage leaves saturation.
      - The model takes the buffer's transfer from a follower sweep from 0 V.
      - ``model_agreement`` and ``model_agreement_fine`` rows, 0.0016 LSB at code 4
@@ -152,15 +152,15 @@ was read against the design.
      - serious
      - While the clamp is on, the buffer's first-stage mirror is grounded, so the output NMOS stays on and VOUT
        rises from below at release.
-     - ``wakeup_kick`` row at code 0 and ``wakeup_kick128`` row, every corner, -0.06 LSB and 0.30 LSB at ff
+     - ``wakeup_kick`` row at code 0 and ``wakeup_kick128`` row, every corner, -0.02 LSB and 0.001 LSB at ff
    * - At the carries 127/128 and 511/512 a thermometer leg reached LOUT before the binary section, and VOUT
        moved 6 to 8.5 LSB through the filter.
      - serious
      - A delay-line driver for each thermometer leg, with separate turn-on and turn-off taps matched to the
        extracted binary section. The peak is taken outside the band of the two settled levels on either side,
        so an over-corrected repair still shows.
-     - ``carry_glitch`` and ``carry_glitch_low`` rows, now over every carry, 2.00 LSB at ff (575 to 576) and
-       3.04 LSB at ff (527 to 528), unmet and listed in signoff/pending
+     - ``carry_glitch`` and ``carry_glitch_low`` rows, now over every carry, 2.57 LSB at ff (575 to 576) and
+       3.41 LSB at ff (527 to 528), unmet and listed in signoff/pending
    * - With capacitance-only extraction no run sees the buses' resistance, and a minimum-width metal1 bus
        124 um long costs 1 LSB.
      - serious
@@ -171,7 +171,7 @@ was read against the design.
      - serious
      - The static bench sweeps from code 0 and prints the floor and the first usable code, and the model will be
        compared from code 0.
-     - ``static`` bench (``floor_mv``, ``usable_code``: 13.6 mV and code 28 at ff) and the ``model_agreement``
+     - ``static`` bench (``floor_mv``, ``usable_code``: 16.2 mV and code 24 at ff) and the ``model_agreement``
        rows from code 0 (0.0016 LSB at code 4)
    * - A slip in the ladder's schematic cannot be the model's planted fault once the extracted ladder is
        simulated.
@@ -249,7 +249,7 @@ README's results table.
      - serious
      - The carry rows walk a carry to every bit from 1 to 9 in both directions, in two decks, and the glitch
        measure refuses a carry whose settled step is not one code, so a swapped bit line voids the run.
-     - ``carry_glitch`` and ``carry_glitch_low`` rows, 2.00 and 3.04 LSB at ff, unmet and listed in
+     - ``carry_glitch`` and ``carry_glitch_low`` rows, 2.57 and 3.41 LSB at ff, unmet and listed in
        signoff/pending
    * - The wake-up kick row read code 0, where the loop is open and VOUT approaches its floor from below, so it
        read below zero at every corner.
@@ -257,12 +257,12 @@ README's results table.
      - Code 0 keeps its row for the open-loop leap, now against the settled level at code 0, and a second row holds
        the peak at code 128, where the loop is closed. Codes 1, 64, 300 and 1023 were read at ss and ff, with
        no overshoot above 0.12 LSB.
-     - ``wakeup_kick`` row, -0.06 LSB at ff; ``wakeup_kick128`` row, 0.30 LSB at ff
+     - ``wakeup_kick`` row, -0.08 LSB at ss; ``wakeup_kick128`` row, 0.007 LSB at ss
    * - The settling bench took its low level at ss while VOUT still fell 0.117 LSB/us, so the recorded 6.37 us
        read short.
      - minor
      - The low level now comes from the first settled window after the step.
-     - ``settling_stretch`` row, 7.65 us, unmet at ss and listed in signoff/pending
+     - ``settling_stretch`` row, 3.72 us at ss, met
    * - The datasheet's stamp named the revision that wrote it, not the one whose runs it shows, and two of its
        cells were stale against the pending list. Its wake-up plot could not show the 1 LSB band.
      - minor
@@ -273,8 +273,10 @@ README's results table.
    * - The buffer fault moves the model's noise from 94 to 266 uV and its 0.5 LSB yield from 99.97 to 94.6 %, but
        is judged on the follower row alone.
      - minor
-     - open: a noise row and a second entry for the fault come with the buffer's redesign to its noise budget
-     - not built yet
+     - The row ``noise_budget`` holds the model's noise to 67 uV, and the fault, rewritten for the redesigned
+       buffer, has a second entry judged on it.
+     - faults check: caught on ``noise_budget`` (76.6 uV); the entry on the follower row is no longer caught,
+       since the narrow pair leaves the tail its headroom, and stands in signoff/pending
    * - The ladder's cells are placed against a linear gradient alone, the held-on cells' metal3 lanes carry 53 to
        63 Ohm each, and ``make layout`` leaves the extraction to signoff.
      - minor
@@ -299,7 +301,7 @@ These findings concern parts not built yet. Each stays open until its part is bu
        synchroniser and the clock gate.
      - serious
      - Planned: CLK stopped at the logic's entry while PD is high, and the power-down current budgeted by line.
-     - open: not built; the ``pd_current`` row holds today's 0.410 uA at ff
+     - open: not built; the ``pd_current`` row holds today's 0.412 uA at ff
    * - In a mode that leaves the output high-impedance, a clamp that closes at the release grounds a pin that
        another source holds, drawing milliamperes.
      - serious
@@ -314,9 +316,10 @@ These findings concern parts not built yet. Each stays open until its part is bu
        not give per corner.
      - minor
      - The floor and first usable code are printed per corner by the static bench.
-     - ``static`` bench (``floor_mv``, ``usable_code``: 13.6 mV and code 28 at ff); the loop gain per corner is
+     - ``static`` bench (``floor_mv``, ``usable_code``: 16.2 mV and code 24 at ff); the loop gain per corner is
        open
    * - The noise budget left out the bias, which gives 14.9 uV.
      - minor
-     - Planned with the buffer's redesign: buffer 45, ladder and filter 35 and bias 15 uV, 59 uV in all.
-     - open: the ``model_noise`` row records 94.1 uV with no limit, listed in signoff/pending as budget:noise
+     - The buffer's redesign works to buffer 45, ladder and filter 35 and bias 15 uV, 59 uV in all, and the row
+       ``noise_budget`` holds the total to 67 uV.
+     - ``noise_budget`` row, 46.8 uV at tt: buffer 29.1, ladder and filter 33.7, bias 14.6 uV

@@ -305,8 +305,8 @@ long NMOS mirror in strong inversion (W 40 um, L 20 um) kept the pair saturated 
 tt the noise fell to 38.9 uV and the offset sigma to 0.58 mV, but the psrr bench gave 31.9 dB against its 40 dB:
 each pair device's 0.19 pF of gate-to-well capacitance couples AVDD into INP, whose source is the filter's 73
 kOhm behind the ladder. With the well on the ON line, the held-on gates' filtered AVDD, the bench gave 49.0 dB.
-The pair's body went back to its tail, and the mirror took W/L 20 (W 160 um, L 8 um), so that its gate sits 0.3
-V under the tail at 0 V in at every corner. All of these were runs of a scratch follower fixture and of the psrr
+The pair's body went back to its tail, and the mirror took W/L 20, so that its gate sits 0.3 V under the tail at 0
+V in at every corner. All of these were runs of a scratch follower fixture and of the psrr
 bench at tt by hand.
 
 Folded first stage overshoots at a full-scale step
@@ -354,3 +354,20 @@ AVSS lanes, cut the carry from 527 to 528 to 1.33 LSB at tt (DRC and LVS clean),
 the thermometer legs' delay lines no longer matched and the major carries rose to 5.4 to 5.9 LSB and the carries
 to bit 6 to 1.8 and 3.0 LSB. The shields were not kept. The next attempt is the shields with the thermometer
 lines timed again and delays for the binary legs sized from the shielded section's own response.
+
+The same scratch bench at tt shows what the redesigned buffer did to the carries: with the former buffer the major
+carries (127, 511 and 767 up and down) and 575 to 576 read 0.9 to 1.3 LSB and 527 to 528 2.52 LSB, with the present
+one 1.7 to 1.9 and 2.84 LSB. Its loop crosses unity at 3.4 to 6.1 MHz against 1.3 to 2.2 MHz, and no longer
+smooths the two lobes of a carry. A Miller capacitor of 7.2 pF brought them to 1.5 to 1.7 and 2.47 LSB, and a
+filter resistor 1.5 times as long to 1.2 to 1.4 and 2.26 LSB; neither was kept, since each slows the wake-up and
+the settling that the present buffer gained.
+
+Mirror gates slow the clamp release
+-----------------------------------
+
+With the mirror at W 160 um and L 8 um (1280 um2 each) the wake-up at ss took 6.00 us and the peak at code 128
+read 0.34 LSB, against 5.64 us and 0.10 LSB with the former buffer. While the clamp holds OUT, the small FET that
+grounds the mirror empties the mirror's 7.4 pF of gate capacitance, and at the release the pair refills it before
+stage1 can come down, 0.35 us at ss. At W 120 um and L 6 um, the same W/L of 20, the wake-up took 5.69 us and the
+peak 0.007 LSB at ss, for an offset sigma of 0.67 mV in place of 0.62 mV (settling, function and wakeup benches at
+ss by hand, and the scratch follower fixture at tt).

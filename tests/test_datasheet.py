@@ -123,6 +123,8 @@ def test_datasheet_has_the_known_figures(tree, tmp_path):
     assert "| carry glitch | 0.95 LSB | 1.3 LSB | 1.19 LSB | at most 1 LSB |" in text
     assert "unmet; pending: unmet after three recorded attempts" in text
     assert "| INL of the ladder alone | 0.166 LSB | 0.183 LSB | 0.169 LSB | at most 1 LSB | extracted |" in text
+    # A statistic over the samples is one figure at its corner
+    assert "| offset sigma | 0.667 mV, sigma of 3 | - | - | at most 1.5 mV |" in text
 
     # Offset over the samples: mean 1, standard deviation 3, range -2 to 4
     assert "lies 1 LSB from its ideal level on average, with a standard deviation of 3 LSB" in text

@@ -24,3 +24,14 @@ deck = "benches/carry.sp"
 name = "model"
 command = "true"
 cell = "cadrung_ladder"
+
+[[spec]]
+name = "offset_sigma"
+figure = "static.offset_mv"
+max = 1.5
+unit = "mV"
+samples = 3
+statistic = "sigma"
+corners = ["tt"]
+reason = "a statistic over the samples, one figure at the typical corner"
+about = "offset sigma"

@@ -31,7 +31,7 @@ of the binary section takes to reach the output node, so the major carries give 
 | AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply and ground |
 | DVDD, DVSS | supply | 1.62 to 1.98 V | logic supply and ground |
 | VREF | input | 1.2 V | ladder reference |
-| VOUT | output | 0 to 1.2 V, within 1 LSB of the line from code 28 (34 mV) up | buffered output, 5 pF load, held at AVSS in power-down |
+| VOUT | output | 0 to 1.2 V, within 1 LSB of the line from code 24 (29 mV) up | buffered output, 5 pF load, held at AVSS in power-down |
 | CODE[9:0] | input | DVDD | straight binary code |
 | PD | input | DVDD | power-down, active high, asynchronous |
 | CLK | input | DVDD | 4 MHz wake-up clock, may run in power-down |
@@ -43,19 +43,21 @@ the buffer 4 cycles later, releases the output clamp and applies CODE 10 cycles 
 by the slow corner: at ss the bias is within 1 % of its current 1 us after its enable, the buffer's first stage
 is within 20 mV of its clamped rest 2.5 us after its enable, and codes 1, 64, 300 and 1023 are within 1 LSB of
 their final levels 2.1 us after the release (runs of the wake-up deck at ss and ff at those codes, by hand, on
-top of revision c4586a6 with this sequence). CLK may stop once READY is high.
+top of revision c4586a6 with this sequence). Those readings were taken with the former buffer and were not taken
+again with the present one; the wake-up rows below hold at every corner with it. CLK may stop once READY is high.
 
 While the clamp holds VOUT at AVSS, the buffer is already enabled with its output stage held on, so at the
 release VOUT rises from AVSS towards the code's level and passes it by no more than the overshoot of a small
-step (0.29 LSB at code 128 and ff). At code 0, the start of a regulator's soft-start, VOUT rises from 0 V to its
+step (0.007 LSB at code 128 and ss). At code 0, the start of a regulator's soft-start, VOUT rises from 0 V to its
 floor and stays below its final level throughout the wake-up. The output cannot go lower than the buffer's floor
-at code 0 (7.6 mV at tt, 13.6 mV at ff), so the lowest codes lie several LSB above the line through codes 128 and
-1023. From code 28 (34 mV) up, every code lies within 1 LSB of that line at every corner.
+at code 0 (8.7 mV at tt, 3.9 mV at ss, 16.2 mV at ff), so the lowest codes lie several LSB above the line through
+codes 128 and 1023. From code 12, 4 and 24 up at tt, ss and ff (14.9, 5.7 and 29.0 mV), every code lies within 1
+LSB of that line.
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make check` on a clean clone of revision 3732443, with the
-datasheet written from the same runs; the whole CI run of 5cf5a6d gave the same figure for every row. The ladder is its extracted layout (Magic, capacitance only) in every bench,
+Every figure below comes from the `signoff run` of each configuration, as `make check` starts them, on a clean
+clone of revision 7fa462d, with the datasheet written from the same runs. The ladder is its extracted layout (Magic, capacitance only) in every bench,
 the mismatch samples included. Every other block is its schematic, with junction areas and estimated wire loads,
 and the logic runs as synthesised kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors
 and capacitors) and ff (3.6 V, 85 C, low resistors and capacitors), with DVDD at 1.8, 1.62 and 1.98 V. A dash
@@ -66,36 +68,38 @@ ladder. `doc/datasheet.md` holds the same table with the plots.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| INL, end-point fit over codes 128 to 1023 | 0.174 LSB | 0.187 LSB | 0.185 LSB | 1 LSB |
+| INL, end-point fit over codes 128 to 1023 | 0.163 LSB | 0.182 LSB | 0.155 LSB | 1 LSB |
 | DNL | 0.033 LSB | 0.030 LSB | 0.037 LSB | 0.5 LSB |
-| INL, worst of 30 mismatch samples | 0.400 LSB | - | - | 1 LSB |
+| INL, worst of 30 mismatch samples | 0.386 LSB | - | - | 1 LSB |
 | DNL, worst of 30 mismatch samples | 0.219 LSB | - | - | 0.5 LSB |
 | INL of the ladder alone (`signoff/cadrung_ladder.toml`) | 0.166 LSB | 0.183 LSB | 0.169 LSB | 1 LSB |
-| Largest settled error of seven codes written through the digital interface | 0.165 LSB | 0.169 LSB | 0.186 LSB | 1 LSB |
-| Wake-up, PD release to within 1 LSB of final at code 1023 | 5.35 us | 5.64 us | 5.02 us | 20 us |
-| Full-scale settling to 0.5 LSB, codes 0 and 1023 (stretch) | 4.49 us | 7.65 us, unmet | 2.91 us | 5 us |
-| Phase margin at 5 pF | 85.1 deg | 86.6 deg | 83.1 deg | 50 deg |
+| Largest settled error of seven codes written through the digital interface | 0.150 LSB | 0.163 LSB | 0.147 LSB | 1 LSB |
+| Wake-up, PD release to within 1 LSB of final at code 1023 | 5.10 us | 5.69 us | 4.93 us | 20 us |
+| Full-scale settling to 0.5 LSB, codes 0 and 1023 (stretch) | 2.29 us | 3.72 us | 1.67 us | 5 us |
+| Phase margin at 5 pF | 87.2 deg | 92.0 deg | 83.2 deg | 50 deg |
 | Bias start-up from its power-down state | 0.20 us | 0.23 us | 0.17 us | 5 us |
-| AVDD rejection at 100 kHz, midscale | 67.2 dB | 67.5 dB | 65.7 dB | 40 dB |
-| Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0027 LSB | 0.0029 LSB | 0.0025 LSB | 0.5 LSB |
-| Active AVDD current | 54.4 uA | - | - | 200 uA |
-| Power-down current of AVDD, DVDD and VREF | - | - | 0.410 uA | 1 uA |
-| Wake-up within 8 us, the shortened sequence (own row) | 5.35 us | 5.64 us | 5.02 us | 8 us |
-| Peak of VOUT above its settled level in the wake-up at code 0, loop open (own row) | -0.17 LSB | -0.32 LSB | -0.06 LSB | 1 LSB |
-| Peak of VOUT above its settled level in the wake-up at code 128, loop closed (own row) | 0.20 LSB | 0.10 LSB | 0.30 LSB | 1 LSB |
-| Glitch of the carries to bits 6 to 9, up and down, outside the band of the two levels (own row) | 1.30 LSB, unmet | 1.40 LSB, unmet | 2.00 LSB, unmet | 1 LSB |
-| Glitch of the carries to bits 1 to 5, up and down (own row) | 2.52 LSB, unmet | 2.09 LSB, unmet | 3.04 LSB, unmet | 1 LSB |
-| Wake-up with PD released as AVDD reaches 3.0 V (own row) | - | 5.64 us | - | 20 us |
-| Supply current with AVDD first and with DVDD first, PD held (own row) | - | 0.117 uA | 0.437 uA | 1 uA |
-| Largest VOUT while the supplies come up in either order (own row) | - | 1.93 mV | 1.37 mV | 10 mV |
-| Buffer follower error from its own end-point line (own row) | 0.013 LSB | 0.009 LSB | 0.021 LSB | 0.1 LSB |
+| AVDD rejection at 100 kHz, midscale | 66.9 dB | 67.1 dB | 65.6 dB | 40 dB |
+| Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0027 LSB | 0.0351 LSB | 0.0025 LSB | 0.5 LSB |
+| Active AVDD current | 73.7 uA | - | - | 200 uA |
+| Power-down current of AVDD, DVDD and VREF | - | - | 0.412 uA | 1 uA |
+| Wake-up within 8 us, the shortened sequence (own row) | 5.10 us | 5.69 us | 4.93 us | 8 us |
+| Peak of VOUT above its settled level in the wake-up at code 0, loop open (own row) | -0.04 LSB | -0.08 LSB | -0.02 LSB | 1 LSB |
+| Peak of VOUT above its settled level in the wake-up at code 128, loop closed (own row) | 0.001 LSB | 0.007 LSB | 0.001 LSB | 1 LSB |
+| Glitch of the carries to bits 6 to 9, up and down, outside the band of the two levels (own row) | 1.87 LSB, unmet | 1.57 LSB, unmet | 2.57 LSB, unmet | 1 LSB |
+| Glitch of the carries to bits 1 to 5, up and down (own row) | 2.84 LSB, unmet | 2.36 LSB, unmet | 3.41 LSB, unmet | 1 LSB |
+| Wake-up with PD released as AVDD reaches 3.0 V (own row) | - | 5.69 us | - | 20 us |
+| Supply current with AVDD first and with DVDD first, PD held (own row) | - | 0.117 uA | 0.436 uA | 1 uA |
+| Largest VOUT while the supplies come up in either order (own row) | - | 2.14 mV | 1.47 mV | 10 mV |
+| Buffer follower error from its own end-point line (own row) | 0.0049 LSB | 0.0010 LSB | 0.014 LSB | 0.1 LSB |
+| Output error at code 512, standard deviation over 30 mismatch samples (own row) | 0.67 mV | - | - | 1.5 mV |
+| Output noise, 10 Hz to 1 MHz at code 512, from .noise (model, own row) | 46.8 uV | - | - | 67 uV |
 | Level shifter and driver delay, worst edge (own row) | 2.27 ns | 2.73 ns | 1.99 ns | 20 ns |
 | PD to PD_AV through the power-down shifter, worst edge (own row) | 1.69 ns | 1.86 ns | 1.56 ns | 20 ns |
 | Largest resistance of the drawn VREF and AVSS buses (own row) | 1.30 Ohm | - | - | 2 Ohm |
-| Model INL against transistor INL, largest difference over every code (model) | 0.0016 LSB | - | - | 0.25 LSB |
-| The same, held to 0.02 LSB so that a model without its ladder fails (model, own row) | 0.0016 LSB | - | - | 0.02 LSB |
+| Model INL against transistor INL, largest difference over every code (model) | 0.0021 LSB | - | - | 0.25 LSB |
+| The same, held to 0.02 LSB so that a model without its ladder fails (model, own row) | 0.0021 LSB | - | - | 0.02 LSB |
 | Model Monte Carlo yield of INL within 1 LSB, 10,000 seeds (model, stretch) | 100 % | - | - | recorded |
-| Output noise, 10 Hz to 1 MHz, from .noise (model, stretch) | 94.1 uV | - | - | recorded |
+| Output noise, 10 Hz to 1 MHz, from .noise (model, stretch) | 46.8 uV | - | - | recorded |
 
 The logic's rows are judged once, since no process corner applies to them (see The logic below).
 
@@ -106,19 +110,26 @@ wake-up deck by hand on top of revision c4586a6 with this sequence, with no over
 
 The RC filter smooths the code steps but does not remove the glitch of a carry. The carry benches walk a carry
 to every bit from 1 to 9, up and down, each from and to a settled level, and take the largest excursion outside
-the band of the two levels. The delay lines of the thermometer legs bring the major carries from 6 to 8.5 LSB
-down to about 1 LSB, but the binary legs have no matched delays: the worst carries are 575 to 576 (1.30 LSB at tt,
-2.00 LSB at ff), 768 to 767 at ss (1.40 LSB), and 527 to 528 (2.52, 2.09 and 3.04 LSB), where b0 to b3 leave the
-reference before b4 arrives. Both rows stand in `signoff/pending`.
+the band of the two levels, and its area in nV s. The delay lines of the thermometer legs bring the major carries
+from 6 to 8.5 LSB down to about 1 to 2 LSB. The worst carries are 767 to 768 at tt (1.87 LSB, 0.29 nV s), 768 to
+767 at ss (1.57 LSB, 0.94 nV s) and 575 to 576 at ff (2.57 LSB, 0.46 nV s), and over every carry 527 to 528 (2.84,
+2.36 and 3.41 LSB; 0.84, 0.81 and 0.85 nV s at tt, ss and ff), which dips the wrong way. Its switch gates all
+move within 2 ns, and the dip comes from the drawn ladder's coupling between the legs' middle-node lanes and the
+neighbouring lanes (see `doc/failures.rst`). With the former buffer the same rows read 1.30 to 2.00 and 2.09 to
+3.04 LSB: its slower loop smoothed the two lobes of a carry. Both rows stand in `signoff/pending`.
 
-The offset is untrimmed. Over the 30 mismatch samples, VOUT at code 128 lies 0.25 LSB above its ideal level on
-average, with a standard deviation of 2.9 LSB (3.4 mV) and a range of -4.5 to 6.8 LSB. The output floor at code
-0 is 7.6 mV at tt, 3.6 mV at ss and 13.6 mV at ff, and every code from code 14, 5 and 28 up (17.5, 6.9 and 34.0
-mV) lies within 1 LSB of the end-point line. Across the mismatch samples that code lies between 7 and 18.
+The offset is untrimmed. Over the 30 mismatch samples, VOUT at code 512 lies 0.29 mV below its ideal level on
+average, with a standard deviation of 0.67 mV (the row offset_sigma) and a range of -1.27 to 1.43 mV; at code 128
+the mean is -0.17 LSB and the standard deviation 0.56 LSB. The former buffer gave 3.4 mV. The output floor at code
+0 is 8.7 mV at tt, 3.9 mV at ss and 16.2 mV at ff, and every code from code 12, 4 and 24 up (14.9, 5.7 and 29.0
+mV) lies within 1 LSB of the end-point line, against 14, 5 and 28 with the former buffer. Across the mismatch
+samples that code lies between 10 and 15.
 
 The AVDD rejection is read at 100 kHz, as the specification sets it, near a local peak of the curve (see the
-datasheet's plot): it falls to 62.6 dB near 30 kHz at ss, and below 40 dB above about 630 kHz at every corner, 33
-to 35 dB at 1 MHz, where the buffer's loop gain runs out.
+datasheet's plot): it falls to 62.7 dB near 30 kHz at ss, and below 40 dB above about 630 kHz at every corner, 35
+dB at 1 MHz, where the buffer's loop gain runs out. It is 0.1 to 0.4 dB under the former buffer's at 100 kHz. The
+spur at ss, 0.035 LSB, is twelve times the former buffer's 0.0029 LSB, while tt and ff are unchanged; its cause
+was not traced.
 
 The spur bench returns AVSS and DVSS through 1 nH and 0.2 Ohm each to one board ground, with 100 Ohm of
 substrate between them, and takes the slow drift of the output out before it reads the 1 MHz part. The
@@ -131,6 +142,38 @@ and recovers through its 11 us filter, which leaves 0.006 LSB at VOUT 4 us after
 1 V the ON line is pulled down through its bypass PMOS and is still 0.6 V low 10 us later, which leaves VOUT 0.29
 LSB high. At the bias enable the AVDD current peaks at 2.4 times its settled value at tt and 3.4 times at ss for
 about 0.35 us, and VIN steps by 63 to 82 mV at the buffer enable, both well before the clamp is released.
+
+## The buffer
+
+`xschem/cadrung_buffer.sch` is a two-stage Miller amplifier in g5v0d10v5 devices. A PMOS pair (W 150 um, L 6 um,
+body on its tail) on a 20 uA tail drives an NMOS mirror (W 120 um, L 6 um); ten NMOS units (W 40 um, L 2 um) sink
+a 50 uA pull-up at the output, and a 4 pF MIM capacitor behind an 11 kOhm res_high_po sets the loop. Each size has
+its reason beside the device. The former first stage (pair W 16 um, L 7 um on 10 uA, mirror W 40 um, L 2 um) had
+a mirror whose gm was three times the pair's, which gave 87 uV of the 94 uV of output noise and most of the 3.4 to
+4.3 mV of offset sigma.
+
+The sizes follow from three short calculations, each in the schematic's comments:
+
+- Offset. Sampling single diodes of the kit's devices at tt (40 samples a size, from 80 to 400 um2, at 2.5 to 10
+  uA, one scratch deck run by hand) gives a gate-voltage mismatch of about 13 mV um for the PMOS and 8 mV um for
+  the NMOS, over A/sqrt(WL), in weak and strong inversion alike. The pair's 900 um2 then gives 0.61 mV of input
+  offset sigma, and the mirror's 720 um2 gives 0.42 mV at its own gate, 0.5 mV at the input through its gm, 1.2
+  times the pair's: 0.79 mV in all, against the plan's 1.5 mV (pair 1.0, mirror 1.0, tail and second stage 0.5).
+  The static bench's 30 samples give 0.67 mV at code 512 (row offset_sigma, run of 7fa462d).
+- Noise. At W/L 25 and 10 uA the pair runs near weak inversion, gm/Id 12, for 4.4 times the former pair's gm, so
+  the thermal noise power of the pair falls by that factor and that of the mirror, referred to the input through
+  the pair, by about 11.
+- Headroom. The pair's body stays on its tail: on AVDD it would raise the pair's gate voltage by 0.5 V and let a
+  slower mirror sit higher, but its gate-to-well capacitance couples AVDD into the filter's node (32 dB of AVDD
+  rejection at tt; see `doc/failures.rst`). The mirror's W/L of 20 keeps its gate 0.3 V or more under the tail at
+  0 V in at every corner, so the pair stays saturated down to code 0.
+
+The tail's slew into the Miller capacitor, 5 V/us, stays under that of the pull-up into the load and the Miller
+capacitor, 5.5 V/us, so that stage1 never runs ahead of the output on a rising step. The failed attempts, a body
+on AVDD, a folded first stage, the slews tried and a mirror of 1280 um2, are noted in `doc/failures.rst`. The clamp FET
+was widened from 20 to 30 um, so that the pull-up's current while OUT is clamped gives 3.3 mV at ss, under the
+floor at code 0. The buffer's loop crosses unity at 3.4 to 6.1 MHz over the three output levels and corners of
+the stability bench, against 1.3 to 2.2 MHz before, and the active AVDD current rose from 54.4 to 73.7 uA at tt.
 
 ## The model
 
@@ -149,45 +192,51 @@ signoff netlist and `spice/cadrung_core.spice`, and fits the model from those ru
 |---|---|---|
 | Unit resistance at 3 uA | `unit`, a DC sweep of the cell in both directions | 99,770 Ohm |
 | Switch on-resistance over its source voltage | `unit` | 129.3 Ohm at VREF, 75.9 Ohm at AVSS |
-| Follower transfer, offset and floor | `follower`, the buffer behind four held-on cells and the filter | offset 0.0035 mV, floor 7.63 mV |
-| Resistor, switch and offset mismatch | `mismatch`, 60 samples of the unit cell and the follower, seed 11 | 0.0815 %, 0.150 % (VREF) and 0.062 % (AVSS), 4.27 mV |
+| Follower transfer, offset and floor | `follower`, the buffer behind four held-on cells and the filter | offset -0.142 mV, floor 8.69 mV |
+| Resistor, switch and offset mismatch | `mismatch`, 60 samples of the unit cell and the follower, seed 11 | 0.0736 %, 0.164 % (VREF) and 0.066 % (AVSS), 0.75 mV |
 | The transistors' levels at every code | `static`, the whole core from code 0 to 1023 | - |
 | Output noise at code 512 | `noise`, `.noise` of the whole core | - |
 
 | Figure at tt | Value |
 |---|---|
-| Largest difference between the model's INL and the transistors' INL, codes 0 to 1023 | 0.0016 LSB at code 4 (row limit 0.25 LSB) |
-| INL of the transistors and of the model, codes 128 to 1023 | 0.1741 and 0.1742 LSB |
+| Largest difference between the model's INL and the transistors' INL, codes 0 to 1023 | 0.0021 LSB at code 7 (row limit 0.25 LSB) |
+| INL of the transistors and of the model, codes 128 to 1023 | 0.1628 and 0.1629 LSB |
 | Monte Carlo yield of INL within 1 LSB, 10,000 seeds | 100 % |
-| Yield within 0.5 LSB | 99.97 % |
-| Worst INL and DNL over the 10,000 seeds | 0.519 and 0.374 LSB |
-| Output noise, 10 Hz to 1 MHz | 94.1 uV rms |
-| Noise density at 1 kHz | 440.6 nV/rtHz |
+| Yield within 0.5 LSB | 100 % |
+| Worst INL and DNL over the 10,000 seeds | 0.475 and 0.340 LSB |
+| Output noise, 10 Hz to 1 MHz | 46.8 uV rms |
+| Noise density at 1 kHz | 72.0 nV/rtHz |
 
-These figures come from the model bench of the `signoff run` of `make check` on a clean clone of revision
-3732443. The comparison takes both INLs from the end-point line through codes 128 and 1023 and includes
-the floor at codes 0 to 2. At ss, one `make model CORNER=ss` run at revision daeda7e gave an agreement of 0.0035
-LSB (at code 2), a transistor INL of 0.187 LSB and a yield of 100 %.
+These figures come from the model bench of the `signoff run` on a clean clone of revision 7fa462d. The comparison takes both INLs from the end-point line through codes 128 and 1023 and includes
+the floor at codes 0 to 2. At ss, one `make model CORNER=ss` run at revision daeda7e, with the former buffer, gave an
+agreement of 0.0035 LSB (at code 2), a transistor INL of 0.187 LSB and a yield of 100 %; it was not run again.
 
 Against the 30 transistor samples of the mismatch rows, from the same run, the model's distribution of the largest
-INL agrees in its middle and is a little wider: the transistors' median of 0.224 LSB falls at the 43rd percentile
-of the model's 10,000 draws (median 0.237 LSB), and 98.2 % of the draws lie at or below the worst transistor
-sample, 0.400 LSB. The datasheet plots both, in its section "Offset and mismatch".
+INL agrees in its middle and is a little wider: the transistors' median of 0.215 LSB falls at the 49th percentile
+of the model's 10,000 draws (median 0.218 LSB), and 99.1 % of the draws lie at or below the worst transistor
+sample, 0.386 LSB. The datasheet plots both, in its section "Offset and mismatch".
 
 The noise is an estimate from `.noise`, since ngspice's devices make no noise in transient. The kit gives a
 fully-on nfet_g5v0d10v5 a negative channel noise, so each ladder switch's part is replaced by 4kT times its
 on-resistance through its own cell's transfer (0.52 uV in all), and the channel noise of the other fully-on NFETs,
 in the drivers and shifters, is left out and listed in the run's `noise_dropped.txt`. The model's output says
-both, and splits the noise by block of cadrung_core into `noise_blocks.txt`. In one `make model CORNER=tt` run at
-revision 2e65ec1 the buffer gave 86.9 uV of the 94.1 uV, most of it from its first stage's NMOS mirror load, over
-the plan's budget of 50 uV for the buffer, while the ladder (16.5 uV with its switches) and the filter (28.6 uV)
-stay within their 45 uV together, and the bias gave 14.9 uV. The item stands in `signoff/pending`.
+both, and splits the noise by block of cadrung_core into `noise_blocks.txt`. From the model bench of the same
+run, beside the plan's budget:
 
-The planted fault `tests/faults/buffer_pair_narrow.patch` draws the buffer's input pair 1.6 um wide in place of 16
-um. In the faults check of the run of 3732443 it failed the follower error row at tt and ss (0.162 and 0.135 LSB
-against 0.1 LSB), and in one `make model CORNER=tt` run with the patch applied to a copy of revision c1099c5 it
-moved the model's INL from 0.174 to 0.321 LSB, its offset sigma from 4.27 to 15.7 mV and its noise from 94 to 266
-uV.
+| Block | Noise, 10 Hz to 1 MHz, tt | Budget |
+|---|---|---|
+| buffer | 29.1 uV | 45 uV |
+| deglitch filter and ladder, with its switches | 33.7 uV (29.2 and 16.8 uV) | 35 uV |
+| bias | 14.6 uV | 15 uV |
+| all, the row noise_budget | 46.8 uV | 59 uV, row at 67 uV |
+
+The former buffer gave 86.9 uV of 94.1 uV, most of it from its first stage's NMOS mirror load.
+
+The planted fault `tests/faults/buffer_pair_narrow.patch` draws the buffer's input pair 15 um wide in place of 150
+um. In the faults check of the run of 7fa462d it moved the model's noise from 46.8 to 76.6 uV and failed the row
+noise_budget. Its second entry, judged on the follower error row, is not caught: the narrow pair leaves the tail
+enough headroom at 1.2 V in, and the row read 0.0094, 0.018 and 0.022 LSB at tt, ss and ff. That entry stands in
+`signoff/pending`. Against the former buffer, a pair narrowed from 16 to 1.6 um failed the follower row.
 
 ## The logic
 

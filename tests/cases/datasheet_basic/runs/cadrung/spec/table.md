@@ -6,3 +6,4 @@
 | carry glitch | at most 1 | 1.3 | LSB | ss | 0.95 | 1.3 | missed on the schematic |
 | output noise | no limit | 87.5 | uV | tt | 87.5 | 87.5 | measured (stretch) |
 | failed checks of the logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| offset sigma | at most 1.5 | 0.667 | mV | tt, sigma of 3 samples | 0.667 | 0.667 | met on the schematic |
