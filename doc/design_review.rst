@@ -46,8 +46,8 @@ Serious findings
        150 uA) that void the run. Operating-point benches refuse ngspice's transient fallback. The static
        bench, which also runs under mismatch, holds midscale within 8 LSB of its own end-point line and the
        span within 2 %, so the untrimmed offset does not void a sample.
-     - guards in every bench, ``cadrung.benchpost``; the spur, active and psrr rows (0.0029 LSB, 54.4 uA and
-       65.7 dB)
+     - guards in every bench, ``cadrung.benchpost``; the spur, active and psrr rows (0.035 LSB, 73.7 uA and
+       65.6 dB)
    * - With AVDD up and DVDD at 0 V the shifters' pull-downs are all off, so the legs, clamp and enables take
        random states while PD is high.
      - serious
@@ -84,7 +84,7 @@ Minor findings
    * - A wake-up measure can fail on an overdamped edge or take a short final value.
      - The final value is taken from the first window after READY whose slope is below 0.01 LSB/us, and the
        last exit from the band is timed from both sides.
-     - ``wakeup`` row, 5.64 us at ss
+     - ``wakeup`` row, 5.69 us at ss
    * - PD released while CLK is stopped waits for the first edge.
      - The sequence counts from the first CLK edge after release.
      - datasheet; the ``logic_bench`` row stops and restarts CLK inside each step, 0 failed checks
@@ -99,7 +99,7 @@ Minor findings
      - ``settling_stretch`` row, 3.72 us at ss, met at every corner
    * - The model covers codes 0 to 127, where the output stage leaves saturation.
      - The model takes the buffer's transfer from a follower sweep from 0 V.
-     - ``model_agreement`` and ``model_agreement_fine`` rows, 0.0016 LSB at code 4
+     - ``model_agreement`` and ``model_agreement_fine`` rows, 0.0021 LSB at code 7
    * - Reference current peaks near code 469, not at midscale.
      - 0.09 LSB is budgeted for the 10 Ohm source.
      - ``inl`` row, 0.187 LSB at ss
@@ -130,7 +130,7 @@ Second reading
      - serious
      - A PMOS in ``cadrung_hold`` bypasses the filter resistor while PD_AVB is low, so ON follows AVDD in
        power-down.
-     - ``wakeup_ramp`` row, 5.64 us at ss
+     - ``wakeup_ramp`` row, 5.69 us at ss
 
 Review of the first cut
 -----------------------
@@ -172,7 +172,7 @@ was read against the design.
      - The static bench sweeps from code 0 and prints the floor and the first usable code, and the model will be
        compared from code 0.
      - ``static`` bench (``floor_mv``, ``usable_code``: 16.2 mV and code 24 at ff) and the ``model_agreement``
-       rows from code 0 (0.0016 LSB at code 4)
+       rows from code 0 (0.0021 LSB at code 7)
    * - A slip in the ladder's schematic cannot be the model's planted fault once the extracted ladder is
        simulated.
      - serious
@@ -182,8 +182,8 @@ was read against the design.
      - serious
      - The static sweep runs as a transient of one-second steps, new cases are folded into existing runs, and
        ``make check`` runs the two configurations side by side.
-     - CI time in the README, 1513 s for the whole CI of 5cf5a6d, 13 s over the 25 minutes aimed at and listed in
-       signoff/pending
+     - CI time in the README, 1366 s for the whole CI of 7f9c525, within the 25 minutes aimed at (1513 s for
+       that of 5cf5a6d)
    * - The ON line is pumped about 200 mV above AVDD at clamp release and dips about 120 mV at a major carry,
        and after a dip of AVDD to 1 V it is still 0.6 V low 10 us later.
      - minor
@@ -228,15 +228,15 @@ README's results table.
      - serious
      - A row of the project's own holds the agreement to 0.02 LSB over every code, and two tests build the wrong
        models from a stored fit at tt and show each failing it (0.166 LSB at code 683 and 0.078 LSB at code 592).
-     - ``model_agreement_fine`` row, 0.0016 LSB at code 4; ``tests/test_model.py``
+     - ``model_agreement_fine`` row, 0.0021 LSB at code 7; ``tests/test_model.py``
    * - Under load the spur run at ss passed signoff's 30-minute run limit. Every transient bench ran the whole
        13.5 us wake-up and then waited 10 us after READY, at 12 to 40 s of CPU a simulated microsecond.
      - serious
      - The sequence takes 6.5 us, each count set by the block's settled state at ss. Final values come from the
        first window after READY whose slope is below 0.01 LSB/us, and a run with no such window fails. CLK stops
        after READY in the benches of code steps, and the carries run in two decks.
-     - ``wakeup_fast`` row, 5.64 us at ss; CI time and each run's CPU time in the README, 1513 s
-       and 662 s for the spur at ss, over 1500 s and 600 s and listed in signoff/pending
+     - ``wakeup_fast`` row, 5.69 us at ss; CI time and each run's CPU time in the README, 1366 s
+       and 502 s for the spur at ss in the CI run of 7f9c525, within 1500 s and 600 s
    * - Budgets of CPU that the bench rules cannot meet: with the whole wake-up and a 10 us wait in every
        transient bench, the whole CI would take 29 to 35 minutes with the new modes. A wake-up stored once and
        shared by the benches was proposed.

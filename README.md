@@ -57,7 +57,8 @@ LSB of that line.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration, as `make check` starts them, on a clean
-clone of revision 7fa462d, with the datasheet written from the same runs. The ladder is its extracted layout (Magic, capacitance only) in every bench,
+clone of revision 7fa462d, with the datasheet written from the same runs; the whole CI run of 7f9c525, whose
+circuits are those of 7fa462d, gave the same figure for every row. The ladder is its extracted layout (Magic, capacitance only) in every bench,
 the mismatch samples included. Every other block is its schematic, with junction areas and estimated wire loads,
 and the logic runs as synthesised kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors
 and capacitors) and ff (3.6 V, 85 C, low resistors and capacitors), with DVDD at 1.8, 1.62 and 1.98 V. A dash
@@ -136,7 +137,8 @@ substrate between them, and takes the slow drift of the output out before it rea
 sequencing bench raises AVDD with DVDD, PD and CLK at 0 V, then DVDD with PD high and CLK running before AVDD,
 and holds every leg at AVSS and the clamp on in both.
 
-A few behaviours were read from runs by hand at tt and ss, with the ladder's schematic, and need no row. The ON line, which holds the ladder's
+A few behaviours were read from runs by hand at tt and ss, with the ladder's schematic and the former buffer, and were
+not read again; they need no row. The ON line, which holds the ladder's
 held-on gates, is pumped about 200 mV above AVDD at the clamp release and dips about 120 mV at a major carry,
 and recovers through its 11 us filter, which leaves 0.006 LSB at VOUT 4 us after a carry. After a dip of AVDD to
 1 V the ON line is pulled down through its bypass PMOS and is still 0.6 V low 10 us later, which leaves VOUT 0.29
@@ -309,7 +311,7 @@ Magic's technology file.
 ## Simulation time
 
 Each bench prints its CPU time at the end of its log, beside the budget of the plan for that bench. The figures
-below are from one whole CI run, `.ci/run` on a clean clone of revision 5cf5a6d with an empty HOME, on 8 cores with
+below are from one whole CI run, `.ci/run` on a clean clone of revision 7f9c525 with an empty HOME, on 8 cores with
 nothing else running. The static bench steps the code once a second in a transient, because under the HSPICE
 compatibility mode that `signoff` sets for ngspice, a DC sweep solves every point from a cold start. Every
 transient bench runs its own wake-up of 6.5 us from PD release, with the 4 MHz clock, and takes its final values
@@ -317,31 +319,33 @@ from the first window after READY in which VOUT has settled; the benches of code
 
 | Bench | CPU in CI at its slowest corner | Other corners | Bench's own budget |
 |---|---|---|---|
-| static | 208 s at ff | 35 s at tt, 37 s at ss, 26 to 55 s a mismatch sample | 60 s |
-| function | 340 s at ss | 290 and 304 s | 240 s |
-| carry | 419 s at ss | 350 and 410 s | 600 s |
-| carry_low | 440 s at ss | 404 and 361 s | 600 s |
-| wakeup | 257 s at tt | 246 and 255 s | 180 s |
-| wakeup_ramp | 392 s at ss | - | 180 s |
-| settling | 434 s at ss | 424 and 420 s | 180 s |
-| spur | 662 s at ss | 582 and 583 s | 180 s |
-| active | 213 s at tt | - | 180 s |
-| powerdown | 161 s at ff | - | 180 s |
-| sequencing | 92 s at ff | 88 s at ss | 60 s |
-| shifter | 29 s at ff | 28 and 23 s | 60 s |
+| static | 228 s at ff | 39 s at tt, 49 s at ss, 23 to 83 s a mismatch sample | 60 s |
+| function | 275 s at ss | 217 and 227 s | 240 s |
+| carry | 319 s at ss | 308 and 284 s | 600 s |
+| carry_low | 304 s at tt | 284 and 239 s | 600 s |
+| wakeup | 224 s at tt | 203 and 191 s | 180 s |
+| wakeup_ramp | 273 s at ss | - | 180 s |
+| settling | 330 s at tt | 329 and 325 s | 180 s |
+| spur | 502 s at ss | 462 and 462 s | 180 s |
+| active | 161 s at tt | - | 180 s |
+| powerdown | 115 s at ff | - | 180 s |
+| sequencing | 64 s at ff | 57 s at ss | 60 s |
+| shifter | 25 s at tt | 24 and 22 s | 60 s |
 | stability, psrr, startup, follower | under 5 s | under 5 s | 20 to 60 s |
-| model | 180 s at tt, 47 s of it in Python | - | 5 min |
-| logic, flow | 2 s, and 77 s of place and route | - | 10 min |
+| model | 37 s of ngspice analysis and 33 s in Python, at tt | - | 5 min |
+| logic, flow | 68 s of place and route | - | 10 min |
 
-That run took 1513 s from start to end, with 159 minutes of CPU in the cadrung configuration's simulations, and
-passed. It misses the plan's 25 minutes by 13 s, and the spur run at ss passes the plan's 10 minutes of CPU for a
-single run by 62 s, so both stand in `signoff/pending` under budget:ci with the attempts made. The CI run of
-3449235, with the 13.5 us wake-up and a fixed wait of 10 us after READY, took 1958 s. The spur bench costs more
-than the others for the same run length because the DVDD ripple and the clock drive the package model of the grounds
-at every edge. At ff the static bench stays over its budget, because ngspice rejects the step into about 250 of the
+That run took 1366 s from start to end, with 128 minutes of CPU in the cadrung configuration's simulations, and
+passed. It meets the plan's 25 minutes for the whole CI and its 10 minutes of CPU for a single run, which the
+spur run at ss had passed by 62 s in the CI run of 5cf5a6d (1513 s, 159 minutes of CPU). Against that run, every
+transient bench took less CPU, which may come partly from the redesigned buffer and partly from the machine: the
+same bench's CPU time moved by up to 30 % between clean runs of the same revision on this machine (the clean-clone
+signoff runs of 6d86125 and 3732443), so a later run may again come near the 25 minutes. The CI run of 3449235,
+with the 13.5 us wake-up and a fixed wait of 10 us after READY, took 1958 s. The spur bench costs more than the
+others for the same run length because the DVDD ripple and the clock drive the package model of the grounds at
+every edge. At ff the static bench stays over its budget, because ngspice rejects the step into about 250 of the
 codes and recovers through short steps (budget:static_ff in `signoff/pending`). Every bench runs slower in CI than
-alone, since eight simulations share the machine, and the same bench's CPU time moved by up to 30 % between clean
-runs of the same revision on this machine (the clean-clone signoff runs of 6d86125 and 3732443).
+alone, since eight simulations share the machine.
 
 No solver setting of any bench was changed to save time. These were tried, each by `signoff sim` at one or two
 corners, the spur trials on top of revision 3732443 and the others during the change that became 1d0acca, and
