@@ -131,7 +131,7 @@ datasheet's plot): it falls to 62.7 dB near 30 kHz at ss, and below 40 dB above 
 dB at 1 MHz, where the buffer's loop gain runs out. It is 0.1 to 0.4 dB under the former buffer's at 100 kHz. The
 spur at ss, 0.035 LSB, is twelve times the former buffer's 0.0029 LSB, while tt and ff are unchanged. In a run of
 the spur deck at ss by hand, with the averaged periods written out, it is one point: the output at ss now settles
-before READY rises, so the deck's window opens on READY's edge, which kicks VOUT by 0.14 LSB for a few ns in the
+before READY rises, so the deck's window opens on READY's edge, which kicks VOUT by 0.14 LSB for less than 50 ns in the
 first ripple period; the 1 MHz part itself stays under 0.001 LSB. The deck was left as it is.
 
 The spur bench returns AVSS and DVSS through 1 nH and 0.2 Ohm each to one board ground, with 100 Ohm of
