@@ -353,9 +353,10 @@ N5, b5_mid and N6). Metal3 shields in every column's free slot, tied through a m
 AVSS lanes, cut the carry from 527 to 528 to 1.33 LSB at tt (DRC and LVS clean), but loaded the binary nodes, so
 the thermometer legs' delay lines no longer matched and the major carries rose to 5.4 to 5.9 LSB and the carries
 to bit 6 to 1.8 and 3.0 LSB. With the shields in place, the thermometer legs' delay lines lengthened 1.2, 1.4
-and 1.6 times left the major carries at 4.0 to 5.0, 2.3 to 4.3 and 3.2 to 4.1 LSB at tt: the longer lines
-turned the early turn-on into a late turn-off, and no single scale brought both edges under 2.3 LSB, since the
-shielded binary section's step is slower and more spread than a thermometer leg's. The shields were not kept. The
+and 1.6 times left the major carries (127, 511 and 767, up and down) at 4.2 to 5.0, 3.6 to 4.3 and 3.9 to 4.1
+LSB at tt: the longer lines cut the up carries' early turn-on but made the down carries' turn-off late, and no
+single scale brought both under 3.5 LSB, since the shielded binary section's step is slower and more spread than a
+thermometer leg's. The shields were not kept. The
 next attempt is the shields with separate turn-on and turn-off taps timed again, and delays for the binary legs
 sized from the shielded section's own response.
 
