@@ -83,7 +83,7 @@ Every figure of `signoff/cadrung.toml` comes from the runs in `build/signoff/cad
 | worst setup slack at the slow and fast corners | 8.151 ns | - | - | at least 0 ns | logic | `flow` | met |
 | worst hold slack at the slow and fast corners | 0.157 ns | - | - | at least 0 ns | logic | `flow` | met |
 | routing, DRC and antenna violations of the routed logic | 0 | - | - | at most 0 | logic | `flow` | met |
-| largest VOUT excursion outside the band of the two settled levels, carries to bits 6 to 9 up and down | 1.867 LSB | 1.57 LSB | 2.566 LSB | at most 1 LSB | extracted ladder, other blocks schematic | `carry` | unmet; pending: unmet over the carries to bits 6 to 9 in both directions (carry bench, clean-clone signoff run of 7fa462d): 1.87 LSB at tt (767 to 768), 1.57 LSB at ss (768 to 767) and 2.57 LSB at ff (575 to 576), up from 1.30, 1.40 and 2.00 LSB with the former buffer, whose slower loop smoothed the two lobes of a carry; the three recorded attempts at the major carries alone (one delay for both edges, make-before-break inside each leg, separate turn-on and turn-off delays) gave 0.95, 1.30 and 1.19 LSB at tt, ss and ff; the fourth, metal3 shields between the drawn ladder's long lanes, raised the major carries to 5.4 to 5.9 LSB at tt in a scratch bench with ideal leg edges and was not kept |
+| largest VOUT excursion outside the band of the two settled levels, carries to bits 6 to 9 up and down | 1.867 LSB | 1.57 LSB | 2.566 LSB | at most 1 LSB | extracted ladder, other blocks schematic | `carry` | unmet; pending: unmet over the carries to bits 6 to 9 in both directions (carry bench, clean-clone signoff run of 7fa462d): 1.87 LSB at tt (767 to 768), 1.57 LSB at ss (768 to 767) and 2.57 LSB at ff (575 to 576), up from 1.30, 1.40 and 2.00 LSB with the former buffer, whose slower loop smoothed the two lobes of a carry; the three recorded attempts at the major carries alone (one delay for both edges, make-before-break inside each leg, separate turn-on and turn-off delays) gave 0.95, 1.30 and 1.19 LSB at tt, ss and ff; the fourth, metal3 shields between the drawn ladder's long lanes, raised the major carries to 5.4 to 5.9 LSB at tt in a scratch bench with ideal leg edges, and to 3.6 to 5.0 LSB with the thermometer legs' delay lines 1.2 to 1.6 times as long, and was not kept |
 | largest VOUT excursion outside the band of the two settled levels, carries to bits 1 to 5 up and down | 2.836 LSB | 2.358 LSB | 3.413 LSB | at most 1 LSB | extracted ladder, other blocks schematic | `carry_low` | unmet; pending: unmet over the carries to bits 1 to 5 in both directions (carry_low bench, clean-clone signoff run of 7fa462d): 2.84, 2.36 and 3.41 LSB at tt, ss and ff, worst at 527 to 528 (0.84, 0.81 and 0.85 nV s), up from 2.52, 2.09 and 3.04 LSB with the former buffer; the switch gates of that carry cross half of AVDD within 1.6, 1.9 and 1.5 ns of each other at tt, ss and ff, and the wrong-way glitch comes from the drawn ladder's coupling between the legs' middle-node lanes and their neighbours (2.65 LSB at tt in a scratch bench with ideal leg edges, 0.31 LSB with those couplings put to ground); the fourth attempt, metal3 shields between every column's long lanes, cut that carry to 1.33 LSB at tt in the same bench but raised the major carries to 5.4 to 5.9 LSB, and was not kept |
 | PD released as AVDD reaches 3.0 V at 0.3 V/us, to output within 1 LSB of final | - | 5.689 us | - | at most 20 us | extracted ladder, other blocks schematic | `wakeup_ramp` | met |
 | buffer follower error from its own end-point line over 0.15 to 1.2 V | 0.004894 LSB | 0.0009725 LSB | 0.0141 LSB | at most 0.1 LSB | extracted ladder, other blocks schematic | `follower` | met |
