@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {M1, M2: 900 um2 each, 0.61 mV of offset sigma at the kit's 13 mV um for the PMOS Vgs; W/L 25 near weak inversion, gm/Id 12 at 10 uA each, for 4.4 times the gm of the former 16/7 pair. Body on tail: a body on AVDD would add 0.5 V of headroom but couples AVDD into INP through 0.19 pF of gate-to-well capacitance (32 dB of AVDD rejection)} 0 -260 0 0 0.2 0.2 {}
-T {M3, M4: W/L 20 keeps their gate 0.3 V under the tail at 0 V in at every corner, so the pair stays saturated down to code 0; 720 um2 each for 0.42 mV of offset sigma at the kit's 8 mV um, 0.5 mV referred to the input. Their gm, 1.2 times the pair's, gives 60 % of the buffer's thermal noise power. They idle within 30 mV of stage1, so the systematic offset is under 0.2 mV. At 1280 um2 their gates took 0.35 us longer to recharge at the clamp release at ss} 0 50 0 0 0.2 0.2 {}
+T {M3, M4: W/L 20 keeps their gate 0.3 V under the tail at 0 V in at every corner, so the pair stays saturated down to code 0; 720 um2 each for 0.42 mV of offset sigma at the kit's 8 mV um, 0.5 mV referred to the input. Their gm, 1.2 times the pair's, gives three quarters of the buffer's thermal noise power. They idle within 55 mV of stage1, so the systematic offset is under 0.25 mV. At 1280 um2 their gates took 0.35 us longer to recharge at the clamp release at ss} 0 50 0 0 0.2 0.2 {}
 T {M5: ten PBIAS units, 20 uA tail. Its slew into C1, 5 V/us, stays under that of M11 into 5 pF and C1, 5.5 V/us, so stage1 never runs ahead of OUT on a rising step: at 24 uA the full-scale step overshoots 65 LSB} 0 -560 0 0 0.2 0.2 {}
 T {enable switch, 30 mV at 20 uA} 800 -560 0 0 0.2 0.2 {}
 T {M11: twenty-five PBIAS units for 50 uA. While OUT is clamped, M32 sinks it beside the clamp} 0 -1060 0 0 0.2 0.2 {}
 T {enable switch, small to limit the charge put on OUT at enable} 1700 -1060 0 0 0.2 0.2 {}
 T {M32: ten units of W/L 20 for 50 uA, gm/Id 17, the output pole near 25 MHz. In triode at stage1's top they set the floor at code 0, 8.7 mV at tt} 500 250 0 0 0.2 0.2 {}
 T {about 11 kOhm, puts the zero near the output pole} 600 -150 0 0 0.2 0.2 {}
-T {about 4 pF for 4 to 6 MHz and 80 deg or more, MIM stays linear over the whole output swing where a MOS cap would not} 800 -150 0 0 0.2 0.2 {}
+T {about 4 pF for 3.4 to 6.1 MHz and 83 deg or more, MIM stays linear over the whole output swing where a MOS cap would not} 800 -150 0 0 0.2 0.2 {}
 T {M40, M41: minimum inverter for ENB} -800 -260 0 0 0.2 0.2 {}
 T {M42 to M44: small parks, tail, stage1 and mirror to AVSS when off} -800 250 0 0 0.2 0.2 {}
 T {M45: small park, tail_supply to AVDD when off} -500 -260 0 0 0.2 0.2 {}
