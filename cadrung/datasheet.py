@@ -490,21 +490,17 @@ def results_table(sheet):
             values = runs.values_of(name)
             judged = runs.status.get(name)
             cells = []
-            if spec.get("samples") and spec.get("statistic"):
-                # A statistic over the samples is one figure at its corner, printed as 'tt, sigma of 30 samples'
+            if spec.get("samples"):
+                # A statistic over the samples is one figure at its corner, printed as 'tt, sigma of 30 samples';
+                # without one, each sample is a figure of its own, printed as 'tt sample 7'
+                statistic = spec.get("statistic")
                 for corner in CORNERS:
-                    found = [value for value in values if value["where"].startswith(corner + ", ")]
-                    if found:
-                        cells.append(f"{number(found[0]['value'])} {spec.get('unit', '')}, {spec['statistic']} of "
-                                     f"{spec['samples']}".replace("  ", " "))
-                    elif corner in spec.get("corners", ["tt"]):
-                        cells.append(None)
-                    else:
-                        cells.append("-")
-            elif spec.get("samples"):
-                for corner in CORNERS:
-                    found = [value["value"] for value in values if value["where"].startswith(corner + " sample")]
-                    if found:
+                    prefix = corner + (", " if statistic else " sample")
+                    found = [value["value"] for value in values if value["where"].startswith(prefix)]
+                    if found and statistic:
+                        cells.append(f"{number(found[0])} {spec.get('unit', '')}, {statistic} of {spec['samples']}"
+                                     .replace("  ", " "))
+                    elif found:
                         worst = min(found) if "min" in spec and "max" not in spec else max(found)
                         cells.append(f"{number(worst)} {spec.get('unit', '')}, worst of {len(found)}".replace("  ", " "))
                     elif corner in spec.get("corners", ["tt"]):
