@@ -20,7 +20,6 @@ T {134 fF, lifts kick with AVDD at power-up} -980 260 0 0 0.2 0.2 {}
 T {W/L 0.05 limits the start-up overshoot} -760 440 0 0 0.2 0.2 {}
 T {small, opens the kick path while EN is low} -760 640 0 0 0.2 0.2 {}
 T {unit of M4, discharges kick once NBIAS is up} -310 440 0 0 0.2 0.2 {}
-T {wire load estimates} 900 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,13 +110,6 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} -350 400 0 0 {name=M21 L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {capa.sym} 900 0 0 0 {name=C2 value=10f m=1}
-C {capa.sym} 1000 0 0 0 {name=C3 value=10f m=1}
-C {capa.sym} 1100 0 0 0 {name=C4 value=5f m=1}
-C {capa.sym} 1200 0 0 0 {name=C5 value=5f m=1}
-C {capa.sym} 1300 0 0 0 {name=C6 value=5f m=1}
-C {capa.sym} 1400 0 0 0 {name=C7 value=5f m=1}
-C {capa.sym} 1500 0 0 0 {name=C8 value=2f m=1}
 C {lab_pin.sym} 20 -170 0 0 {name=l1 lab=pair_gate}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=PBIAS}
 C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=AVDD}
@@ -211,20 +203,6 @@ C {lab_pin.sym} -330 370 0 0 {name=l90 lab=kick}
 C {lab_pin.sym} -370 400 0 0 {name=l91 lab=NBIAS}
 C {lab_pin.sym} -330 430 0 0 {name=l92 lab=AVSS}
 C {lab_pin.sym} -330 400 0 0 {name=l93 lab=AVSS}
-C {lab_pin.sym} 900 -30 0 0 {name=l94 lab=PBIAS}
-C {lab_pin.sym} 900 30 0 0 {name=l95 lab=AVSS}
-C {lab_pin.sym} 1000 -30 0 0 {name=l96 lab=NBIAS}
-C {lab_pin.sym} 1000 30 0 0 {name=l97 lab=AVSS}
-C {lab_pin.sym} 1100 -30 0 0 {name=l98 lab=pair_gate}
-C {lab_pin.sym} 1100 30 0 0 {name=l99 lab=AVSS}
-C {lab_pin.sym} 1200 -30 0 0 {name=l100 lab=pair_source}
-C {lab_pin.sym} 1200 30 0 0 {name=l101 lab=AVSS}
-C {lab_pin.sym} 1300 -30 0 0 {name=l102 lab=ENB}
-C {lab_pin.sym} 1300 30 0 0 {name=l103 lab=AVSS}
-C {lab_pin.sym} 1400 -30 0 0 {name=l104 lab=kick}
-C {lab_pin.sym} 1400 30 0 0 {name=l105 lab=AVSS}
-C {lab_pin.sym} 1500 -30 0 0 {name=l106 lab=kick_tail}
-C {lab_pin.sym} 1500 30 0 0 {name=l107 lab=AVSS}
 C {ipin.sym} -1200 -400 0 0 {name=p1 lab=EN}
 C {opin.sym} -1200 -380 0 0 {name=p2 lab=PBIAS}
 C {opin.sym} -1200 -360 0 0 {name=p3 lab=NBIAS}

@@ -12,13 +12,12 @@ T {M11: twenty-five PBIAS units for 50 uA. While OUT is clamped, M32 sinks it be
 T {enable switch, small to limit the charge put on OUT at enable} 1700 -1060 0 0 0.2 0.2 {}
 T {M32: ten units of W/L 20 for 50 uA, gm/Id 17, the output pole near 25 MHz. In triode at stage1's top they set the floor at code 0, 8.7 mV at tt} 500 250 0 0 0.2 0.2 {}
 T {about 11 kOhm, puts the zero near the output pole} 600 -150 0 0 0.2 0.2 {}
-T {about 4 pF for 3.4 to 6.1 MHz and 83 deg or more, MIM stays linear over the whole output swing where a MOS cap would not} 800 -150 0 0 0.2 0.2 {}
+T {about 4 pF for 3.4 to 6.1 MHz and 83 deg or more, MIM stays linear over the whole output swing where a MOS cap would not; four 22.5 um squares, since the kit's generator draws none over 30 um} 800 -150 0 0 0.2 0.2 {}
 T {M40, M41: minimum inverter for ENB} -800 -260 0 0 0.2 0.2 {}
 T {M42 to M44: small parks, tail, stage1 and mirror to AVSS when off} -800 250 0 0 0.2 0.2 {}
 T {M45: small park, tail_supply to AVDD when off} -500 -260 0 0 0.2 0.2 {}
 T {M46 parks pullup at AVSS, where the clamp holds OUT, so the enable puts no charge on OUT} -340 -120 0 0 0.2 0.2 {}
 T {M47: small, like the parks. It grounds the mirror while OUT is clamped, so stage1 rests at its top and the output NMOS sinks the pull-up beside the clamp. VOUT then rises from below at release.} -340 380 0 0 0.2 0.2 {}
-T {wire load estimates} 1200 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 L=6 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -56,7 +55,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 600 -100 0 0 {name=R1 W=1.41 L=50 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=C1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -800 -200 0 0 {name=M40 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,17 +88,6 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} -320 300 0 0 {name=M47 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {capa.sym} 1200 0 0 0 {name=C2 value=20f m=1}
-C {capa.sym} 1300 0 0 0 {name=C3 value=5f m=1}
-C {capa.sym} 1400 0 0 0 {name=C4 value=20f m=1}
-C {capa.sym} 1500 0 0 0 {name=C5 value=5f m=1}
-C {capa.sym} 1600 0 0 0 {name=C6 value=10f m=1}
-C {capa.sym} 1700 0 0 0 {name=C7 value=5f m=1}
-C {capa.sym} 1800 0 0 0 {name=C8 value=5f m=1}
-C {capa.sym} 1900 0 0 0 {name=C9 value=40f m=1}
-C {capa.sym} 2000 0 0 0 {name=C10 value=20f m=1}
-C {capa.sym} 2100 0 0 0 {name=C11 value=10f m=1}
-C {capa.sym} 2200 0 0 0 {name=C12 value=10f m=1}
 C {lab_pin.sym} 20 -170 0 0 {name=l1 lab=stage1}
 C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=tail}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=INP}
@@ -169,28 +157,6 @@ C {lab_pin.sym} -320 -170 0 0 {name=l186 lab=AVSS}
 C {lab_pin.sym} -320 -230 0 0 {name=l187 lab=pullup}
 C {lab_pin.sym} -360 -200 0 0 {name=l188 lab=ENB}
 C {lab_pin.sym} -320 -200 0 0 {name=l189 lab=AVSS}
-C {lab_pin.sym} 1200 -30 0 0 {name=l190 lab=stage1}
-C {lab_pin.sym} 1200 30 0 0 {name=l191 lab=AVSS}
-C {lab_pin.sym} 1300 -30 0 0 {name=l192 lab=mirror}
-C {lab_pin.sym} 1300 30 0 0 {name=l193 lab=AVSS}
-C {lab_pin.sym} 1400 -30 0 0 {name=l194 lab=tail}
-C {lab_pin.sym} 1400 30 0 0 {name=l195 lab=AVSS}
-C {lab_pin.sym} 1500 -30 0 0 {name=l196 lab=tail_supply}
-C {lab_pin.sym} 1500 30 0 0 {name=l197 lab=AVSS}
-C {lab_pin.sym} 1600 -30 0 0 {name=l198 lab=pullup}
-C {lab_pin.sym} 1600 30 0 0 {name=l199 lab=AVSS}
-C {lab_pin.sym} 1700 -30 0 0 {name=l200 lab=comp}
-C {lab_pin.sym} 1700 30 0 0 {name=l201 lab=AVSS}
-C {lab_pin.sym} 1800 -30 0 0 {name=l202 lab=ENB}
-C {lab_pin.sym} 1800 30 0 0 {name=l203 lab=AVSS}
-C {lab_pin.sym} 1900 -30 0 0 {name=l204 lab=OUT}
-C {lab_pin.sym} 1900 30 0 0 {name=l205 lab=AVSS}
-C {lab_pin.sym} 2000 -30 0 0 {name=l206 lab=PBIAS}
-C {lab_pin.sym} 2000 30 0 0 {name=l207 lab=AVSS}
-C {lab_pin.sym} 2100 -30 0 0 {name=l208 lab=INP}
-C {lab_pin.sym} 2100 30 0 0 {name=l209 lab=AVSS}
-C {lab_pin.sym} 2200 -30 0 0 {name=l210 lab=INN}
-C {lab_pin.sym} 2200 30 0 0 {name=l211 lab=AVSS}
 C {lab_pin.sym} -300 270 0 0 {name=l212 lab=mirror}
 C {lab_pin.sym} -300 330 0 0 {name=l213 lab=AVSS}
 C {lab_pin.sym} -340 300 0 0 {name=l214 lab=CLAMP}
