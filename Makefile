@@ -12,6 +12,9 @@ SAMPLES ?= 30
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LADDER_GDS := build/layout/cadrung_ladder.gds
+BLOCKS := cadrung_buffer cadrung_bias cadrung_deglitch cadrung_hold cadrung_clamp
+BLOCK_GDS := $(BLOCKS:%=build/layout/%.gds)
+DRAWN := cadrung_ladder $(BLOCKS)
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -91,8 +94,8 @@ codes: benches/function_codes.spi benches/carry_codes.spi benches/carry_low_code
 benches/%_codes.spi: benches/gen_codes.py
 	$(PYTHON) benches/gen_codes.py $* $@
 
-# Draw the ladder unit array
-layout: $(LADDER_GDS)
+# Draw the ladder unit array and the signal path's blocks, and extract each
+layout: $(LADDER_GDS) $(BLOCK_GDS) $(DRAWN:%=build/layout/%.ext.spice)
 
 $(LADDER_GDS): layout/cadrung_ladder.tcl
 	@mkdir -p $(@D)
@@ -101,6 +104,21 @@ $(LADDER_GDS): layout/cadrung_ladder.tcl
 	@LADDER_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/cadrung_ladder.tcl < /dev/null > $(@D)/magic.log 2>&1 || { cat $(@D)/magic.log; exit 1; }
 	@grep "^cadrung_ladder:" $(@D)/magic.log
 	@test -s $@ || { cat $(@D)/magic.log; echo "make layout: magic wrote no $@"; exit 1; }
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "draw $*"
+	@LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+	@grep "^$*:" $(@D)/$*.log | grep -v wrote
+	@grep -q "^$*: .* 0 Magic DRC errors" $(@D)/$*.log || { echo "make layout: $* has Magic DRC errors"; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; echo "make layout: magic wrote no $@"; exit 1; }
+
+build/layout/%.ext.spice: build/layout/%.gds layout/extract.tcl
+	@mkdir -p build/layout/extract
+	@echo "extract $*"
+	@LAYOUT_GDS=$(abspath $<) LAYOUT_CELL=$* LAYOUT_NETLIST=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract/$*.log 2>&1 || { cat build/layout/extract/$*.log; exit 1; }
+	@grep -q "^\.subckt $* " $@ || { cat build/layout/extract/$*.log; echo "make layout: no subcircuit $* in $@"; exit 1; }
 
 # Fit the error and noise model at one corner and compare it with the transistors
 model: netlists logic layout
