@@ -1,4 +1,4 @@
-"""INL of the ladder under a linear resistance gradient across its placement."""
+"""INL and DNL of the ladder under linear and quadratic resistance gradients across its placement."""
 
 import argparse
 import os
@@ -117,31 +117,50 @@ def gradient_resistance(order, slope):
     return {cell: 1.0 + slope * (column / span - 0.5) for column, cell in enumerate(order) if cell != "D"}
 
 
+def bow_resistance(order, bow):
+    """Cell resistance under a quadratic bow, bow higher at both ends of the row than at its centre."""
+    check(order)
+    span = len(order) - 1
+    return {cell: 1.0 + 4.0 * bow * (column / span - 0.5) ** 2 for column, cell in enumerate(order) if cell != "D"}
+
+
+def changes(resistance):
+    """Largest change of INL and of DNL, in LSB over codes 128 to 1023, from equal cells."""
+    flat = dict(enumerate(levels(dict.fromkeys(cells(), 1.0))))
+    moved = dict(enumerate(levels(resistance)))
+    result = []
+    for measure in (linearity.inl, linearity.dnl):
+        base = measure(flat)
+        bent = measure(moved)
+        result.append(max(abs(bent[code] - base[code]) for code in base))
+    return tuple(result)
+
+
 def inl_change(order, slope=0.01):
     """Largest change of INL, in LSB by end-point fit over codes 128 to 1023, under the gradient."""
-    flat = levels(dict.fromkeys(cells(), 1.0))
-    tilted = levels(gradient_resistance(order, slope))
-    base = linearity.inl(dict(enumerate(flat)))
-    moved = linearity.inl(dict(enumerate(tilted)))
-    return max(abs(moved[code] - base[code]) for code in base)
+    return changes(gradient_resistance(order, slope))[0]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--layout", default=str(LAYOUT_SCRIPT), help="layout script with the placement table")
-    parser.add_argument("--slope", type=float, default=0.01, help="resistance change across the row")
+    parser.add_argument("--slope", type=float, default=0.01, help="resistance change across the row, and the bow's from centre to ends")
     args = parser.parse_args(argv)
 
+    # Solve each order under the slope and under a bow of the same size
     try:
         drawn = read_placement(args.layout)
         print(f"gradient: {len(drawn)} columns from {args.layout}, {args.slope * 100:g} % across the row")
-        drawn_lsb = inl_change(drawn, args.slope)
-        plain_lsb = inl_change(plain_order(), args.slope)
+        figures = {}
+        for name, order in (("drawn", drawn), ("plain", plain_order())):
+            figures[name] = changes(gradient_resistance(order, args.slope))
+            figures[f"{name}_bow"] = changes(bow_resistance(order, args.slope))
     except PlacementError as error:
         print(f"gradient: {error}", file=sys.stderr)
         return 1
-    print(f"drawn_inl_lsb = {drawn_lsb:.5f}")
-    print(f"plain_inl_lsb = {plain_lsb:.5f}")
+    for name, (inl_lsb, dnl_lsb) in figures.items():
+        print(f"{name}_inl_lsb = {inl_lsb:.5f}")
+        print(f"{name}_dnl_lsb = {dnl_lsb:.5f}")
     return 0
 
 

@@ -376,3 +376,33 @@ grounds the mirror empties the mirror's 7.4 pF of gate capacitance, and at the r
 stage1 can come down, 0.35 us at ss. At W 120 um and L 6 um, the same W/L of 20, the wake-up took 5.69 us and the
 peak 0.007 LSB at ss, for an offset sigma of 0.67 mV in place of 0.62 mV (settling, function and wakeup benches at
 ss by hand, and the scratch follower fixture at tt).
+
+Deglitch filter slow once drawn
+-------------------------------
+
+The first drawing of ``cadrung_deglitch`` split the 324 um resistor into eight 40.5 um strips in series, to keep
+the block short. Each strip's two heads add about 1.2 kOhm beside its body, so the drawn filter read 697 kHz at tt
+in the ``deglitch`` bench, 12 % under its 796 kHz design value, and 579 kHz at ss, 4 % inside the row's 30 % band.
+The schematic now holds four 68 um strips in series, drawn as such, so the heads are part of the design: the
+extracted filter reads 801 kHz at tt (``signoff run signoff/cadrung_deglitch.toml``, during this change).
+
+Latch-up and implant rules on the drawn buffer and bias
+-------------------------------------------------------
+
+The first drawing of the buffer had the pair's fingers 37.5 um wide and the mirror's 30 um, in one row each. The
+middle of such a finger lies more than 15 um from its guard ring, and Magic's rules LU.2 and LU.3 failed on both.
+Each pair and mirror now sits in two rows of half-width fingers, as a cross quad, and the output device has twenty
+fingers of 20 um. In the bias, two nfets whose rings share one line put their HV implants 0.68 um apart, where
+hvntm.2 asks for 0.7 um. Unlike devices, and every pair of nfets, now stand 0.8 um apart with the gap filled with
+tap, so their rings still join.
+
+Buffer loop at a bias it never sees
+-----------------------------------
+
+The first ``buffer_loop`` bench fed PBIAS from a diode of the bias's unit at a fixed 2 uA, and drove INP through
+93 kOhm alone. At ss and -40 C the loop then crossed unity at 13 MHz with a phase margin of 30 deg, on a shelf
+of loop gain near 2 dB from 3 to 10 MHz, and at ff the pure resistance gave 42 deg (38 deg on the schematic). In
+the DAC the bias gives 1.4 uA at ss, not 2 uA, and INP sits on the filter's 2.1 pF. The bench now takes PBIAS from
+the drawn bias and drives INP through the filter as drawn, and reads 85, 92 and 80 deg at tt, ss and ff. The
+shelf is real, though: a bias 1.4 times its ss value at -40 C would bring the margin near 30 deg, so the bias's
+spread is part of the buffer's stability.

@@ -3,9 +3,9 @@
 source [file join [file dirname [info script]] draw.tcl]
 set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/cadrung_bias.gds"}]
 
-# The multiplier's NMOS: M5 centred among the eight units of its K device M6 to M13, so that a
-# gradient across the row moves both sides of the ratio alike, with a shorted dummy at each end.
-# R1 beside them in one 186 um strip, so no end or bend adds to the 43 kOhm that sets the current.
+# Place the multiplier's NMOS with M5 centred among the eight units of its K device M6 to M13
+# A gradient across the row then moves both sides of the ratio alike. R1 is one 186 um strip beside
+# them, so no head or bend adds to the 43 kOhm that sets the current.
 set unit {nfet w 10 l 2 nf 1}
 set row0 [list [list {*}$unit name MD0 stripes {AVSS AVSS} gates {AVSS}]]
 foreach k {6 7 8 9} {
@@ -19,7 +19,7 @@ lappend row0 [list {*}$unit name MD1 stripes {AVSS AVSS} gates {AVSS}]
 lappend row0 {res name R1 w 1.41 l 186 ends {AVSS pair_source}}
 row AVSS $row0
 
-# NBIAS reference, the enables' NMOS and the start-up branch's NMOS, beside the multiplier
+# Place the NBIAS reference, the enables' NMOS and the start-up branch beside the multiplier
 row AVSS {
     {nfet name M4 w 2 l 4 nf 1 stripes {AVSS NBIAS} gates {NBIAS}}
     {nfet name M21 w 2 l 4 nf 1 stripes {AVSS kick} gates {NBIAS}}
@@ -30,8 +30,8 @@ row AVSS {
     {nfet name M22 w 1 l 1 nf 1 stripes {AVSS pair_gate} gates {ENB}}
 }
 
-# The PMOS mirror with the PBIAS diode M2 between its copies M1 and M3, the enables' PMOS, and
-# the start-up capacitor with its bottom plate on AVDD, where it lifts kick at power-up
+# Place the PMOS mirror with the PBIAS diode M2 between its copies M1 and M3
+# The start-up capacitor follows with its bottom plate on AVDD, where it lifts kick at power-up.
 row AVDD {
     {pfet name M1 w 4 l 4 nf 1 stripes {AVDD pair_gate} gates {PBIAS}}
     {pfet name M2 w 4 l 4 nf 1 stripes {AVDD PBIAS} gates {PBIAS}}

@@ -3,13 +3,13 @@
 source [file join [file dirname [info script]] draw.tcl]
 set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/cadrung_buffer.gds"}]
 
-# Finger widths of the matched pairs, in um: eight fingers a device, in two rows, none wider than
-# the kit's latch-up rules allow between a finger's middle and its ring (15 um)
+# Size the matched pairs' fingers: eight a device in two rows, each under 30 um so that its middle
+# lies within the 15 um that the latch-up rules allow from its ring
 set pair_w 18.75
 set mirror_w 15
 
-# One row of a matched pair: a dummy drain at each end and the two devices' drains between, two
-# fingers to a drain stripe, sources and dummies on the common net
+# Build one row of a matched pair, two fingers to a drain stripe, a dummy drain at each end, and
+# sources and dummies on the common net
 proc pair_row {name kind w l common drains gate_of} {
     set stripes {}
     set gates {}
@@ -22,9 +22,8 @@ proc pair_row {name kind w l common drains gate_of} {
     return [list $kind name $name w $w l $l nf [expr {2 * [llength $drains]}] stripes $stripes gates $gates]
 }
 
-# C1: 4 pF as four 22.5 um squares, top plates on comp and bottom plates on OUT, whose low
-# impedance takes the bottom plate's substrate capacitance. Two rows below everything else,
-# away from the pair, so the large plates couple nothing into INP or INN.
+# Place C1 as four 22.5 um squares in two rows below everything else, away from the pair
+# The bottom plates go on OUT, whose low impedance takes their substrate capacitance.
 row AVSS {
     {mim name C1_0 w 22.5 plates {comp OUT}}
     {mim name C1_1 w 22.5 plates {comp OUT}}
@@ -34,11 +33,10 @@ row AVSS {
     {mim name C1_3 w 22.5 plates {comp OUT}}
 }
 
-# NMOS on AVSS. The mirror M3 and M4 as a cross quad of eight 15 um fingers each: in the upper
-# row the order is dummy, M3, M4, M4, M3, dummy and in the lower one M4 and M3 trade places, so
-# both centroids fall on the quad's centre and each end finger has a neighbour like the inner
-# ones. The output device M32 as twenty 20 um fingers, the enable's parks, and the nulling
-# resistor R1, like C1 away from the pair.
+# Place the NMOS on AVSS
+# The mirror M3 and M4 form a cross quad: dummy, M3, M4, M4, M3, dummy in the upper row and M3 and
+# M4 traded in the lower one, so both centroids fall on the quad's centre and each end finger has a
+# neighbour like the inner ones. The nulling resistor R1 sits at the row's far end, away from the pair.
 set mirror_gates {AVSS AVSS mirror mirror stage1 mirror}
 row AVSS [list [pair_row MMB nfet $mirror_w 6 AVSS {AVSS stage1 mirror mirror stage1 AVSS} $mirror_gates]]
 set output_stripes {}
@@ -56,9 +54,9 @@ row AVSS [list \
     {res name R1 w 1.41 l 50 ends {comp stage1}} \
 ]
 
-# PMOS current sources on AVDD in one row of 4 um by 4 um fingers: a dummy drain at the left,
-# the tail source M5 (ten fingers) and the pull-up M11 (twenty-five), all from PBIAS; then the
-# enable switches and parks.
+# Place the current sources on AVDD in one row of 4 um by 4 um fingers
+# A dummy drain opens the row, then the tail source M5 (ten fingers) and the pull-up M11
+# (twenty-five), all from PBIAS, and the enable switches follow.
 set stripes {AVDD AVDD}
 set gates {AVDD AVDD}
 for {set k 0} {$k < 5} {incr k} { lappend stripes AVDD tail_supply; lappend gates PBIAS PBIAS }
@@ -73,8 +71,8 @@ row AVDD [list \
     {pfet name M45 w 1 l 0.5 nf 1 stripes {AVDD tail_supply} gates {EN}} \
 ]
 
-# The input pair in its own well on tail, M1 and M2 as a cross quad of eight 18.75 um fingers
-# each: dummy, M1, M2, M2, M1, dummy in the lower row and M1 and M2 traded in the upper one.
+# Place the input pair in its own well on tail, as a cross quad
+# The lower row is dummy, M1, M2, M2, M1, dummy and the upper one has M1 and M2 traded.
 set pair_gates {tail tail stage1 INP mirror INN}
 row tail [list [pair_row MPA pfet $pair_w 6 tail {tail stage1 mirror mirror stage1 tail} $pair_gates]]
 row tail [list [pair_row MPB pfet $pair_w 6 tail {tail mirror stage1 stage1 mirror tail} $pair_gates]]

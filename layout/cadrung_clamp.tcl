@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] draw.tcl]
 set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/cadrung_clamp.gds"}]
 
-# M1: W 30 um as two 15 um fingers around one OUT stripe, so OUT sees one drain's junction;
-# the ring is the clamp's own AVSS substrate tie.
+# Draw M1 as two 15 um fingers around one OUT stripe, inside its own AVSS substrate ring
+# OUT then carries one drain junction for the 30 um.
 row AVSS {
     {nfet name M1 w 15 l 0.5 nf 2 stripes {AVSS OUT AVSS} gates {CLAMP CLAMP}}
 }

@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] draw.tcl]
 set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/cadrung_deglitch.gds"}]
 
-# R1 to R4: four 68 um strips of 1.41 um in series, all in one orientation, so that a gradient
-# along the strips moves each alike; strip k's ends are n(k) and n(k+1).
+# Place R1 to R4 as four 68 um strips in series, all in one orientation
+# Strip k runs from n(k) to n(k + 1), so a gradient along the strips moves each alike.
 set segments {}
 set count 4
 for {set k 0} {$k < $count} {incr k} {
@@ -15,8 +15,8 @@ for {set k 0} {$k < $count} {incr k} {
 }
 row AVSS $segments
 
-# C1: 2 pF as four 16 um squares in one orientation, top plates on OUT and bottom plates on AVSS,
-# so the bottom plate's substrate capacitance sits on the quiet rail.
+# Place C1 as four 16 um squares in one orientation, bottom plates on AVSS
+# The bottom plates' substrate capacitance then sits on the quiet rail.
 row AVSS {
     {mim name C1_0 w 16 plates {OUT AVSS}}
     {mim name C1_1 w 16 plates {OUT AVSS}}

@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] draw.tcl]
 set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/cadrung_hold.gds"}]
 
-# R1: 2000 um of the 0.35 um strip as twenty 100 um segments in series, all in one orientation;
-# segment k's ends are n(k) and n(k+1).
+# Place R1 as twenty 100 um strips of 0.35 um in series, all in one orientation
+# Strip k runs from n(k) to n(k + 1).
 set segments {}
 set count 20
 for {set k 0} {$k < $count} {incr k} {
@@ -15,7 +15,7 @@ for {set k 0} {$k < $count} {incr k} {
 }
 row AVSS $segments
 
-# C1: 4 pF as four 22.5 um squares in one orientation, bottom plates on AVSS
+# Place C1 as four 22.5 um squares in one orientation, bottom plates on AVSS
 row AVSS {
     {mim name C1_0 w 22.5 plates {ON AVSS}}
     {mim name C1_1 w 22.5 plates {ON AVSS}}
@@ -25,7 +25,7 @@ row AVSS {
     {mim name C1_3 w 22.5 plates {ON AVSS}}
 }
 
-# M1: the bypass that makes ON follow AVDD in power-down, in its own AVDD well
+# Place the power-down bypass M1 in its own AVDD well
 row AVDD {
     {pfet name M1 w 2 l 0.5 nf 1 stripes {AVDD ON} gates {PDB}}
 }

@@ -39,6 +39,8 @@ set pin_top 293.0
 set track_top -219.6
 set track_width 0.5
 set track_pitch 1.0
+set wide_lane {-0.95 0.05}
+set wide_bottom -217.2
 set band_left -6.0
 
 proc paint_box {layer x1 y1 x2 y2} {
@@ -238,6 +240,10 @@ foreach span $spans {
         if {$end eq "drain"} {
             lassign $drain_lane lane_left lane_right
             set upper $lane_top
+
+            # Widen a held-on cell's long lane to 1 um where its column is free, from about 55 to 25 Ohm
+            lassign $wide_lane wide_left wide_right
+            paint_box metal3 [expr {$x + $wide_left}] $wide_bottom [expr {$x + $wide_right}] $lane_top
         } else {
             lassign $res_lane lane_left lane_right
             set upper -217.53

@@ -1,20 +1,7 @@
-# Drawing procedures shared by the block scripts under layout/
-#
-# A block is drawn as rows of the kit's devices, each row bottom-aligned on one guard ring line,
-# with every device's ring abutting its neighbour's. Below each row, the source and drain stripes
-# (and resistor and capacitor bottoms) drop on metal1 or metal3 to metal2 buses of their nets;
-# above it, the gates (and resistor and capacitor tops) rise to buses of their own. A metal3 spine
-# at the block's left edge joins a net's buses where it has more than one, and carries its port
-# label at the block's top edge.
-#
-# Every length is in um, on Magic's 5 nm grid. The offsets below are those of the kit's generators,
-# read from their GDS: a FET drawn with botc 0 has its ring centre line on its boundary, its
-# diffusion from 0.655 to w + 0.655, stripe k at 0.67 + k (l + 0.29), and its gate contacts above.
+# Row drawing for the signal path
 
 namespace eval draw {
     variable rows {}
-    variable taps {}
-    variable spines [dict create]
     variable track 1.0
     variable placed_rows {}
 }
@@ -24,14 +11,8 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Centred pads of half-width h on one layer
 proc pad {layer x y h} {
     paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc mcon_at {x y} {
-    pad metal1 $x $y 0.145
-    pad mcon $x $y 0.085
 }
 
 proc via1_at {x y} {
@@ -58,8 +39,10 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Geometry of one item, from the generators' offsets
-# Returns width, height and the taps {net side x y layer}: side is down (to the buses below) or up.
+# Return an item's width, height and taps {net side x y layer width}
+# The offsets are the kit generators' in um, read from their GDS. A FET drawn with botc 0 has its ring
+# centre line on its boundary, its diffusion from 0.655 to w + 0.655, stripe k at 0.67 + k (l + 0.29),
+# and its gate contacts above. A tap's side is down to the buses below its row, or up.
 proc draw::item_geometry {item} {
     set kind [lindex $item 0]
     set p [dict create {*}[lrange $item 1 end]]
@@ -110,7 +93,7 @@ proc draw::item_geometry {item} {
     return [list $width $height $taps]
 }
 
-# What decides whether two neighbours' rings can share a line: kind and size
+# Name the kind and size that decide whether two rings can share a line
 proc draw::shape {item} {
     set p [dict create {*}[lrange $item 1 end]]
     set shape [lindex $item 0]
@@ -142,12 +125,15 @@ proc draw::place {item x y} {
     }
 }
 
-# One row: the ring's net, then its items left to right
+# Add a row: the ring's net, then its items left to right
 proc row {ring items} {
     lappend draw::rows [list $ring $items]
 }
 
 # Draw every row, the buses, the spines and the port labels
+# Below each row the source and drain stripes, and resistor and capacitor bottoms, drop to metal2 buses
+# of their nets, and above it the gates and tops rise to buses of their own. A metal3 spine at the left
+# edge joins a net's buses and carries its port label at the top edge.
 proc block {name ports} {
     set track $draw::track
     cellname create $name
@@ -175,8 +161,8 @@ proc block {name ports} {
             if {$previous ne "" && ($kind eq "mim" || $previous eq "mim")} {
                 set x [expr {$x + 3.0}]
             } elseif {$previous ne "" && ($shape ne $previous_shape || $kind eq "nfet")} {
-                # Rings of unlike devices can't share a line, and two nfets' HV implants would come
-                # 0.68 um apart where 0.7 is the least: leave a gap and fill it with tap
+                # Leave a gap filled with tap where rings can't share a line: unlike rings may not
+                # partly overlap, and two abutting nfets' HV implants would come 0.68 um apart (hvntm.2)
                 lappend bridges [list $kind $x [expr {$x + 0.8}] [expr {min($item_height, $previous_height)}]]
                 set x [expr {$x + 0.8}]
             }
@@ -188,7 +174,7 @@ proc block {name ports} {
             set previous_height $item_height
         }
 
-        # Nets below and above, the ring's at each end of a ring group
+        # Collect the nets below and above, with the ring's below
         set down {}
         set up {}
         foreach entry $placed {
@@ -205,7 +191,7 @@ proc block {name ports} {
         set down [lsort $down]
         set up [lsort $up]
 
-        # Buses below, the row above them, buses above the row
+        # Place the buses below, the row above them, and its own buses above it
         set below_bottom [expr {$y + 0.5}]
         set row_y [expr {$below_bottom + [llength $down] * $track + 1.5}]
         set above_bottom [expr {$row_y + $height + 2.5}]
@@ -217,7 +203,7 @@ proc block {name ports} {
     }
     set top_y [expr {$y + 1.0}]
 
-    # Track centre of each net in each channel
+    # Give each net its track in each channel
     set track_y [dict create]
     foreach channel $channels {
         lassign $channel cname bottom nets
@@ -263,7 +249,7 @@ proc block {name ports} {
                     paint_box metal3 [expr {$ax - $half}] $by [expr {$ax + $half}] [expr {$ay + 0.5}]
                     via2_at $ax $by
                 } else {
-                    # The capacitor's top plate: metal4 up past the bottom plate, then metal3 to its bus
+                    # Lift the top plate on metal4 1.34 um clear of the bottom plate (capm.11)
                     set lift [expr {$row_y + $height + 1.6}]
                     paint_box metal4 [expr {$ax - $half}] $ay [expr {$ax + $half}] [expr {$lift + 0.3}]
                     via3_at $ax $lift
@@ -273,7 +259,7 @@ proc block {name ports} {
                 dict lappend bus_x "$cname $net" $ax
             }
 
-            # Ring ties: a metal1 strip over each end of a group of abutting rings
+            # Tie each end of a group of joined rings with a metal1 strip
             if {$kind ne "mim"} {
                 if {$group_left eq ""} {
                     set group_left $x
@@ -299,7 +285,7 @@ proc block {name ports} {
         dict lappend bus_x "down$row_index $ring" $rx
     }
 
-    # Spines for nets on more than one bus, and for every port
+    # Give a spine to each port and to each net on more than one bus
     set channels_of [dict create]
     dict for {key xs} $bus_x {
         lassign $key cname net
@@ -316,7 +302,7 @@ proc block {name ports} {
         incr k
     }
 
-    # Buses, with a via onto the spine
+    # Draw the buses, each with a via onto its spine
     dict for {key xs} $bus_x {
         lassign $key cname net
         set by [dict get $track_y $cname $net]
@@ -331,7 +317,7 @@ proc block {name ports} {
         paint_box metal2 [expr {$left - 0.25}] [expr {$by - 0.25}] [expr {$right + 0.25}] [expr {$by + 0.25}]
     }
 
-    # Spines up to the top edge, each port labelled there
+    # Run the spines up to the top edge and label the ports there
     dict for {net sx} $spine_x {
         set bottom [expr {[dict exists $spine_span $net] ? [tcl::mathfunc::min {*}[dict get $spine_span $net]] : $top_y - 2.0}]
         paint_box metal3 [expr {$sx - 0.25}] [expr {$bottom - 0.25}] [expr {$sx + 0.25}] $top_y

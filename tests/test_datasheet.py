@@ -86,16 +86,17 @@ def build_tree(base):
     write(os.path.join(folder, "command.log"), "model.noise_1k_nv = 0\nnoise_1k_nv = 200.0\ninl_yield_half_pct = 99.5\n")
 
     # The revision that make names beside each run folder
-    for name in ("cadrung", "cadrung_ladder"):
+    for name in ("cadrung", "cadrung_ladder", "cadrung_clamp"):
         write(os.path.join(tree, f"{name}.revision"), "abc1234\n")
     return tree
 
 
 def generate(tree, out, extra=()):
-    configs = [os.path.join(CASE, "signoff", "cadrung.toml"), os.path.join(CASE, "signoff", "cadrung_ladder.toml")]
+    configs = [os.path.join(CASE, "signoff", f"{name}.toml") for name in ("cadrung", "cadrung_ladder", "cadrung_clamp")]
     argv = [f"--config={path}" for path in configs] + [
         f"--run=cadrung={os.path.join(tree, 'cadrung')}",
         f"--run=cadrung_ladder={os.path.join(tree, 'cadrung_ladder')}",
+        f"--run=cadrung_clamp={os.path.join(tree, 'cadrung_clamp')}",
         f"--pending={os.path.join(CASE, 'signoff', 'pending')}",
         f"--out={out}", *extra]
     return datasheet.main(argv)
@@ -139,7 +140,10 @@ def test_datasheet_has_the_known_figures(tree, tmp_path):
     assert "4701 % of the draws" not in text and "47.01 % of the draws" in text
     assert "density at 1 kHz is 200 nV/rtHz" in text
     assert "87.5 uV rms" in text
-    assert "covers 80,555 um2" in text
+    assert "| cadrung_ladder | 80,555 um2 |" in text
+    assert "| cadrung_clamp | 192 um2 |" in text
+    assert "| clamp leakage | - | - | 0.637 nA | at most 1 nA |" in text
+    assert "![Drawn cadrung_clamp](clamp_layout.png)" in text
     assert "not run" not in text and "draft" not in text
 
     for name in ("linearity", "mismatch", "wakeup", "settling", "psrr", "noise"):

@@ -77,3 +77,12 @@ def test_script_without_table_fails(tmp_path):
     with pytest.raises(gradient.PlacementError, match="cannot read"):
         gradient.read_placement(tmp_path / "absent.tcl")
     assert gradient.main(["--layout", str(script)]) == 1
+
+
+def test_bow_against_plain_order():
+    print("gradient: a 1 % bow moves the drawn order less than the plain one, and a zero bow not at all")
+    drawn = gradient.read_placement()
+    assert max(gradient.changes(gradient.bow_resistance(drawn, 0.0))) < 1e-9
+    drawn_inl, drawn_dnl = gradient.changes(gradient.bow_resistance(drawn, 0.01))
+    plain_inl, plain_dnl = gradient.changes(gradient.bow_resistance(gradient.plain_order(), 0.01))
+    assert drawn_inl < plain_inl and drawn_dnl < plain_dnl

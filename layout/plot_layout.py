@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Render the drawn ladder array to a small PNG."""
+"""Render a drawn block to a small PNG."""
 
 import argparse
 import os
@@ -10,20 +10,19 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
-# Layers worth seeing at this scale: diffusion, poly, poly resistor, metals 1 to 3
-SHOWN = {(65, 20), (66, 20), (66, 13), (68, 20), (69, 20), (70, 20)}
+# Layers worth seeing at this scale: diffusion, poly, poly resistor, metals 1 to 4 and the MIM
+SHOWN = {(65, 20), (66, 20), (66, 13), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/layout/cadrung_ladder.gds")
     parser.add_argument("--out", default="doc/ladder_layout.png")
-    parser.add_argument("--width", type=int, default=420)
-    parser.add_argument("--height", type=int, default=1400)
+    parser.add_argument("--scale", type=float, default=2.7, help="pixels per um")
     args = parser.parse_args(argv)
 
     if not os.path.isfile(args.gds):
-        print(f"plot_ladder: no layout {args.gds}, run make layout first", file=sys.stderr)
+        print(f"plot_layout: no layout {args.gds}, run make layout first", file=sys.stderr)
         return 1
 
     # Load the layout with the kit's colours
@@ -44,13 +43,16 @@ def main(argv=None):
         view.set_layer_properties(node, props)
         node.next()
 
-    # Draw the whole array
+    # Draw the whole block at the given scale
+    frame = layout.top_cell().dbbox()
+    width = max(120, int(round(frame.width() * args.scale)))
+    height = max(120, int(round(frame.height() * args.scale)))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(args.out, args.width, args.height)
-    print(f"plot_ladder: generated {args.out} from {args.gds} ({os.path.getsize(args.out) // 1024} kB)")
+    view.save_image(args.out, width, height)
+    print(f"plot_layout: generated {args.out} from {args.gds} ({os.path.getsize(args.out) // 1024} kB)")
     return 0
 
 

@@ -296,7 +296,7 @@ ladder's netlist in the drawn order from the same placement table.
 
 ![Drawn ladder](doc/ladder_layout.png)
 
-The picture is drawn from the GDS by `layout/plot_ladder.py`.
+The picture is drawn from the GDS by `layout/plot_layout.py`.
 
 | Figure | Value |
 |---|---|

@@ -156,4 +156,4 @@ The ladder's unit array is drawn in Magic and covers 80,555 um2 (`signoff run` i
 
 ![Drawn ladder](ladder_layout.png)
 
-The picture is drawn from the GDS by `layout/plot_ladder.py`.
+The picture is drawn from the GDS by `layout/plot_layout.py`.
