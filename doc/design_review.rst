@@ -280,8 +280,11 @@ README's results table.
    * - The ladder's cells are placed against a linear gradient alone, the held-on cells' metal3 lanes carry 53 to
        63 Ohm each, and ``make layout`` leaves the extraction to signoff.
      - minor
-     - open: these come with the drawn signal path
-     - not built yet
+     - The held-on cells' long lanes are 1 um wide where the column leaves room. ``cadrung.gradient`` prints the
+       bow beside the slope; an order found against both was not kept, since it raised the low carries at tt.
+       ``make layout`` extracts the ladder and every drawn block.
+     - ``ladder_wiring`` row, 65.2 Ohm against 100.5 Ohm before; bow 0.186 LSB of INL and 0.271 LSB of DNL,
+       printed
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -406,3 +406,15 @@ the DAC the bias gives 1.4 uA at ss, not 2 uA, and INP sits on the filter's 2.1 
 the drawn bias and drives INP through the filter as drawn, and reads 85, 92 and 80 deg at tt, ss and ff. The
 shelf is real, though: a bias 1.4 times its ss value at -40 C would bring the margin near 30 deg, so the bias's
 spread is part of the buffer's stability.
+
+Buffer wiring lifts VOUT in the supply ramp
+-------------------------------------------
+
+With the first drawing of the buffer in every bench, the sequencing bench read 11.3 mV at ss and 7.4 mV at ff
+(clean-clone signoff run of bed213e), against a 10 mV row and 2.1 mV with the schematic. Each channel's buses
+were in alphabetical order, which put OUT beside ENB, and ENB follows AVDD in power-down: 19 fF between them
+lifted OUT while AVDD was still below the clamp's threshold. Swapping the buffer alone back to its schematic
+brought the figure to 2.3 mV, and the other four drawn blocks moved it by under 0.1 mV each. The buffer's
+channels now run OUT, AVSS and the first stage's nets at their lowest tracks, away from ENB, which leaves
+1.4 fF, then 4.6 fF once comp and stage1 were moved off ENB as well: 6.4 mV at ss and 4.1 mV at ff in runs of
+the sequencing bench by hand. The rest of the gap to the schematic was not traced.

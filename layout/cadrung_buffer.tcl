@@ -3,6 +3,10 @@
 source [file join [file dirname [info script]] draw.tcl]
 set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/cadrung_buffer.gds"}]
 
+# Run OUT and the first stage at the bottom of each channel, away from ENB
+# ENB follows AVDD in power-down, and 19 fF from it lifted OUT 11 mV during the AVDD ramp at ss.
+set draw::first {OUT AVSS comp stage1 mirror tail pullup}
+
 # Size the matched pairs' fingers: eight a device in two rows, each under 30 um so that its middle
 # lies within the 15 um that the latch-up rules allow from its ring
 set pair_w 18.75

@@ -3,6 +3,7 @@
 namespace eval draw {
     variable rows {}
     variable track 1.0
+    variable first {}
     variable placed_rows {}
 }
 
@@ -125,6 +126,18 @@ proc draw::place {item x y} {
     }
 }
 
+# Order a channel's nets: those in draw::first at its lowest tracks, in that order, then the rest
+proc draw::track_order {nets} {
+    set ordered {}
+    foreach net $draw::first {
+        if {$net in $nets} { lappend ordered $net }
+    }
+    foreach net [lsort $nets] {
+        if {$net ni $ordered} { lappend ordered $net }
+    }
+    return $ordered
+}
+
 # Add a row: the ring's net, then its items left to right
 proc row {ring items} {
     lappend draw::rows [list $ring $items]
@@ -188,8 +201,8 @@ proc block {name ports} {
             }
         }
         if {$ring ni $down} { lappend down $ring }
-        set down [lsort $down]
-        set up [lsort $up]
+        set down [draw::track_order $down]
+        set up [draw::track_order $up]
 
         # Place the buses below, the row above them, and its own buses above it
         set below_bottom [expr {$y + 0.5}]

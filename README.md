@@ -301,14 +301,72 @@ The picture is drawn from the GDS by `layout/plot_layout.py`.
 | Figure | Value |
 |---|---|
 | Area | 80,555 um2 |
-| Extracted wiring | 1,946 fF |
+| Extracted wiring | 2,032 fF |
 | VREF and AVSS bus, largest resistance from the pin to a cell | 1.30 (AVSS), 1.18 (VREF) Ohm (row limit 2 Ohm) |
-| INL change under a 1 % linear resistance gradient, drawn order | 0.046 LSB |
-| INL change under the same gradient, cells in plain left-to-right order | 0.746 LSB |
+| Largest resistance between two terminals of one net that carries the ladder's current | 65.2 Ohm (row limit 75 Ohm) |
+| INL and DNL change under a 1 % linear resistance gradient, drawn order | 0.046 and 0.066 LSB |
+| The same under a quadratic bow, 1 % higher at both ends than at the centre, drawn order | 0.186 and 0.271 LSB |
+| INL and DNL change under the slope, cells in plain left-to-right order | 0.746 and 0.959 LSB |
+| The same under the bow | 0.830 and 0.636 LSB |
 
 The gradient figures come from `python3 -m cadrung.gradient`, a nodal solve of the ladder with the drawn
 placement. The bus figure is read from the GDS by `cadrung/bus.py` at metal2's high-corner sheet resistance from
-Magic's technology file.
+Magic's technology file, and the wiring figure by `cadrung/wiring.py`, which follows every net through its
+metal2 tracks and metal3 lanes at the high-corner sheet resistances and leaves out the switch gates, since a gate
+draws no current. Each held-on cell takes its middle node, or a binary node, down a metal3 lane about 470 um long
+to the tracks below the array. These lanes are 1 um wide where the column leaves room, which brought the worst
+net from 100.5 to 65.2 Ohm; in a leg of 196 kOhm that is under 0.04 %. The widening adds capacitance on the
+middle and binary nodes and raised the carry glitches (see the Carry glitch section of the design failures notes).
+
+The placement search orders the cells against both a linear gradient and a bow. A second search that weights
+the bow at the full 1 % found an order that keeps every thermometer leg centred and gives 0.074 and 0.118 LSB
+under the slope and 0.067 and 0.101 LSB under the bow. It was not kept, because in one run of the carry_low bench
+at tt its worst carry read 4.31 LSB against 3.54 LSB with the drawn order, both with the widened lanes and
+tracks 1 um wide, and a bow of a full 1 % across 146 um is far larger than the slope that the drawn order rejects.
+
+## The drawn signal path
+
+The buffer, the bias, the deglitch filter, the ON-line filter and the clamp are each drawn by one Magic Tcl
+script under `layout/`, from the kit's device generators, and `make layout` writes and extracts each GDS beside
+the ladder's (`build/layout/NAME.gds` and `NAME.ext.spice`, capacitance only). The scripts share
+`layout/draw.tcl`, which stacks rows of generator devices with their guard rings joined, drops each source and
+drain stripe to a metal2 bus below its row, raises each gate to a bus above it, and joins a net's buses with a
+metal3 spine at the block's left edge that carries its port label. Every bench of the whole DAC simulates these
+extractions, the mismatch samples included; only the level shifters and drivers stay schematic.
+
+| Block | Matching | Area | Row on the block alone | tt | ss | ff | Limit |
+|---|---|---|---|---|---|---|---|
+| cadrung_buffer | pair and mirror each a cross quad of eight fingers a device with a dummy at each row end, the current sources in one row, C1 and R1 away from the pair | 46,603 um2 | phase margin as a follower into 5 pF, INP through the filter | 84.9 deg | 91.9 deg | 79.9 deg | at least 50 deg |
+| cadrung_bias | M5 centred among the eight units of its K device, R1 one strip, the start-up branch beside them | 15,356 um2 | start-up from EN to half the 2 uA design current | 0.23 us | 0.26 us | 0.19 us | at most 5 us |
+| cadrung_deglitch | four resistor strips and four MIM squares, each in one orientation, bottom plates on AVSS | 5,724 um2 | corner frequency through the ladder's 25 kOhm | 801 kHz | 668 kHz | 984 kHz | 557 to 1035 kHz |
+| cadrung_hold | twenty resistor strips and four MIM squares, each in one orientation, bottom plates on AVSS | 11,757 um2 | corner frequency from AVDD to ON with 1.4 pF of gates | 13.7 kHz | 11.8 kHz | 16.5 kHz | 10.5 to 19.5 kHz |
+| cadrung_clamp | two fingers around one OUT stripe in their own substrate ring | 192 um2 | on-resistance sinking 80 uA | 70.4 Ohm | 62.4 Ohm | 76.5 Ohm | at most 125 Ohm |
+| | | | leakage, gate at AVSS and VOUT at 1.2 V | - | - | 0.64 nA | at most 1 nA |
+
+The figures come from the `signoff run` of each block's configuration (`signoff/cadrung_NAME.toml`) on a clean
+clone of revision bed213e. The buffer's and the bias's rows are locked; the filters' and the clamp's are the
+project's own, in limits files of their own with the lock's three corners. A filter's band is 30 % either side of
+its design value (796 kHz, and 15 kHz for the ON line), since the kit's resistor and capacitor corners alone move
+RC by about 25 %. The clamp's limit follows from holding VOUT within 10 mV of AVSS against the buffer's pull-up,
+50 uA at the bias's design current and up to 80 uA at its fast end.
+
+The buffer's loop bench takes PBIAS from the drawn bias and drives INP through the ladder's 25 kOhm, the filter's
+68 kOhm and the filter's 2.1 pF, as in the DAC. Fed from a fixed 2 uA at ss and -40 C, where the bias gives
+1.4 uA, the loop crosses unity at 13 MHz with 30 deg, and through 93 kOhm with no capacitor it reads 42 deg at
+ff; both are noted in the design failures notes.
+
+The circuit faults change the schematic and the layout script alike, so the extraction that each bench
+simulates carries the slip. The buffer's layout fault, `tests/faults/buffer_pair_centroid.patch`, types one
+drain stripe of the input pair as the other device's, which both breaks the common centroid and draws M1 with
+six fingers and M2 with ten. LVS catches it in the buffer's configuration, since netgen compares each device's
+width after merging its fingers (112.5 and 187.5 um against 150 um). A centroid broken with the fingers' counts
+kept would pass every check, since the extraction holds no process gradient.
+
+![Drawn buffer](doc/buffer_layout.png) ![Drawn bias](doc/bias_layout.png)
+![Drawn deglitch filter](doc/deglitch_layout.png) ![Drawn ON-line filter](doc/hold_layout.png)
+![Drawn clamp](doc/clamp_layout.png)
+
+The pictures are drawn from the GDS by `layout/plot_layout.py` at 2.7 pixels per um.
 
 ## Simulation time
 
@@ -384,7 +442,8 @@ make check                   # build from source, pytest, then signoff run on ev
 `make sim` accepts the corners tt, ss and ff and stops with an error for any other name. `make mc SEED=7` runs the
 static bench over 30 fixed-seed mismatch samples. `make codes` writes the CODE pin sources of the function and
 carry benches from the code walks in `benches/gen_codes.py`. `make netlists`, `make logic` and `make layout` build the leaf
-netlists, the synthesised logic and the ladder's GDS into `build/`. `make crossings` runs the corners that CI
+netlists, the synthesised logic, and the GDS and capacitance-only extraction of the ladder and of each drawn
+block into `build/`. `make crossings` runs the corners that CI
 does not take, once, from `crossings/cadrung_crossings.toml`, and its figures are in the design note on
 crossings. `make flow` places and routes the logic into `build/flow`. `make model CORNER=tt` fits the error and
 noise model at one corner and compares it with the transistors, in about 3 minutes. `make datasheet` runs
@@ -400,12 +459,12 @@ stands in `signoff/pending`, which CI prints at the end of its run.
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | ladder, core and macro netlists; the ladder is generated by `spice/gen_ladder.py` |
-| `layout/` | the ladder's Magic script, its placement search and the script that draws its picture |
+| `layout/` | the Magic scripts of the ladder and of the signal path's blocks with their shared row drawing, the extraction script, the ladder's placement search and the script that draws the pictures |
 | `rtl/` | the sequencer and decoder, its Icarus testbench and its reset test |
 | `flow/` | synthesis script, netlist writer, and the OpenROAD configuration, constraints and flow script of the logic |
 | `benches/` | ngspice testbenches and their fixtures, with the CODE sources that `benches/gen_codes.py` writes; `benches/model/` holds the model's block decks |
-| `cadrung/` | INL, glitch, bus and gradient arithmetic, the bench post step, the error and noise model and its runs, the logic and flow benches, and the datasheet generator |
+| `cadrung/` | INL, glitch, bus, wiring and gradient arithmetic, the bench post step, the error and noise model and its runs, the logic and flow benches, and the datasheet generator |
 | `tests/` | pytest tests and planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | the configuration of the corners run once outside CI |
-| `doc/` | the datasheet and its plots (generated by `make datasheet`), design review, design failures, crossings and the layout picture |
+| `doc/` | the datasheet and its plots (generated by `make datasheet`), design review, design failures, crossings and the layout pictures |
