@@ -415,6 +415,6 @@ With the first drawing of the buffer in every bench, the sequencing bench read 1
 were in alphabetical order, which put OUT beside ENB, and ENB follows AVDD in power-down: 19 fF between them
 lifted OUT while AVDD was still below the clamp's threshold. Swapping the buffer alone back to its schematic
 brought the figure to 2.3 mV, and the other four drawn blocks moved it by under 0.1 mV each. The buffer's
-channels now run OUT, AVSS and the first stage's nets at their lowest tracks, away from ENB, which leaves
-1.4 fF, then 4.6 fF once comp and stage1 were moved off ENB as well: 6.4 mV at ss and 4.1 mV at ff in runs of
-the sequencing bench by hand. The rest of the gap to the schematic was not traced.
+channels now run OUT, AVSS and the first stage's nets at their lowest tracks, away from ENB. OUT keeps 4.6 fF to
+ENB and comp 0.4 fF, against 19 and 9 fF before, and runs of the sequencing bench by hand read 6.4 mV at ss and
+4.1 mV at ff. The rest of the gap to the schematic was not traced.

@@ -57,50 +57,52 @@ LSB of that line.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration, as `make check` starts them, on a clean
-clone of revision 7fa462d, with the datasheet written from the same runs; the whole CI run of 7f9c525, whose
-circuits are those of 7fa462d, gave the same figure for every row. The ladder is its extracted layout (Magic, capacitance only) in every bench,
-the mismatch samples included. Every other block is its schematic, with junction areas and estimated wire loads,
-and the logic runs as synthesised kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors
-and capacitors) and ff (3.6 V, 85 C, low resistors and capacitors), with DVDD at 1.8, 1.62 and 1.98 V. A dash
-marks a corner that the row is not judged at, so CI does not run it. Rows marked model come from the Python model,
-fitted in the model bench (see The model below). The sign-off table calls the rows of `signoff/cadrung.toml` met on
-the schematic, since every block but the ladder is one, while the netlist that it simulates holds the extracted
-ladder. `doc/datasheet.md` holds the same table with the plots.
+clone of revision 3aeff1c, with the datasheet written from the same runs. The ladder, the buffer, the bias, the
+deglitch filter, the ON-line filter and the clamp are their extracted layouts (Magic, capacitance only) in every
+bench, the mismatch samples included. The level shifters and drivers are schematics, with junction areas and
+estimated wire loads, and the logic runs as synthesised kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V,
+-40 C, high resistors and capacitors) and ff (3.6 V, 85 C, low resistors and capacitors), with DVDD at 1.8, 1.62
+and 1.98 V. A dash marks a corner that the row is not judged at, so CI does not run it. Rows marked model come
+from the Python model, fitted in the model bench (see The model below). The sign-off table calls the rows of
+`signoff/cadrung.toml` met on the schematic, since the shifters and drivers still are, while the netlist that it
+simulates holds every drawn block's extraction. `doc/datasheet.md` holds the same table with the plots, and the
+rows of each drawn block alone are in The drawn signal path below.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | INL, end-point fit over codes 128 to 1023 | 0.163 LSB | 0.182 LSB | 0.155 LSB | 1 LSB |
 | DNL | 0.033 LSB | 0.030 LSB | 0.037 LSB | 0.5 LSB |
-| INL, worst of 30 mismatch samples | 0.386 LSB | - | - | 1 LSB |
-| DNL, worst of 30 mismatch samples | 0.219 LSB | - | - | 0.5 LSB |
+| INL, worst of 30 mismatch samples | 0.360 LSB | - | - | 1 LSB |
+| DNL, worst of 30 mismatch samples | 0.224 LSB | - | - | 0.5 LSB |
 | INL of the ladder alone (`signoff/cadrung_ladder.toml`) | 0.166 LSB | 0.183 LSB | 0.169 LSB | 1 LSB |
-| Largest settled error of seven codes written through the digital interface | 0.150 LSB | 0.163 LSB | 0.147 LSB | 1 LSB |
-| Wake-up, PD release to within 1 LSB of final at code 1023 | 5.10 us | 5.69 us | 4.93 us | 20 us |
-| Full-scale settling to 0.5 LSB, codes 0 and 1023 (stretch) | 2.29 us | 3.72 us | 1.67 us | 5 us |
-| Phase margin at 5 pF | 87.2 deg | 92.0 deg | 83.2 deg | 50 deg |
-| Bias start-up from its power-down state | 0.20 us | 0.23 us | 0.17 us | 5 us |
-| AVDD rejection at 100 kHz, midscale | 66.9 dB | 67.1 dB | 65.6 dB | 40 dB |
-| Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0027 LSB | 0.0351 LSB | 0.0025 LSB | 0.5 LSB |
+| Largest settled error of seven codes written through the digital interface | 0.149 LSB | 0.162 LSB | 0.143 LSB | 1 LSB |
+| Wake-up, PD release to within 1 LSB of final at code 1023 | 4.64 us | 5.83 us | 4.80 us | 20 us |
+| Full-scale settling to 0.5 LSB, codes 0 and 1023 (stretch) | 2.28 us | 3.79 us | 1.63 us | 5 us |
+| Phase margin at 5 pF | 81.2 deg | 85.5 deg | 78.6 deg | 50 deg |
+| Bias start-up from its power-down state | 0.22 us | 0.26 us | 0.19 us | 5 us |
+| AVDD rejection at 100 kHz, midscale | 67.9 dB | 67.2 dB | 68.2 dB | 40 dB |
+| Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0029 LSB | 0.0347 LSB | 0.0026 LSB | 0.5 LSB |
 | Active AVDD current | 73.7 uA | - | - | 200 uA |
-| Power-down current of AVDD, DVDD and VREF | - | - | 0.412 uA | 1 uA |
-| Wake-up within 8 us, the shortened sequence (own row) | 5.10 us | 5.69 us | 4.93 us | 8 us |
-| Peak of VOUT above its settled level in the wake-up at code 0, loop open (own row) | -0.04 LSB | -0.08 LSB | -0.02 LSB | 1 LSB |
-| Peak of VOUT above its settled level in the wake-up at code 128, loop closed (own row) | 0.001 LSB | 0.007 LSB | 0.001 LSB | 1 LSB |
-| Glitch of the carries to bits 6 to 9, up and down, outside the band of the two levels (own row) | 1.87 LSB, unmet | 1.57 LSB, unmet | 2.57 LSB, unmet | 1 LSB |
-| Glitch of the carries to bits 1 to 5, up and down (own row) | 2.84 LSB, unmet | 2.36 LSB, unmet | 3.41 LSB, unmet | 1 LSB |
-| Wake-up with PD released as AVDD reaches 3.0 V (own row) | - | 5.69 us | - | 20 us |
-| Supply current with AVDD first and with DVDD first, PD held (own row) | - | 0.117 uA | 0.436 uA | 1 uA |
-| Largest VOUT while the supplies come up in either order (own row) | - | 2.14 mV | 1.47 mV | 10 mV |
+| Power-down current of AVDD, DVDD and VREF | - | - | 0.410 uA | 1 uA |
+| Wake-up within 8 us, the shortened sequence (own row) | 4.64 us | 5.83 us | 4.80 us | 8 us |
+| Peak of VOUT above its settled level in the wake-up at code 0, loop open (own row) | -0.03 LSB | -0.08 LSB | -0.01 LSB | 1 LSB |
+| Peak of VOUT above its settled level in the wake-up at code 128, loop closed (own row) | 0.001 LSB | 0.299 LSB | 0.001 LSB | 1 LSB |
+| Glitch of the carries to bits 6 to 9, up and down, outside the band of the two levels (own row) | 2.23 LSB, unmet | 1.80 LSB, unmet | 3.10 LSB, unmet | 1 LSB |
+| Glitch of the carries to bits 1 to 5, up and down (own row) | 3.18 LSB, unmet | 2.68 LSB, unmet | 3.76 LSB, unmet | 1 LSB |
+| Wake-up with PD released as AVDD reaches 3.0 V (own row) | - | 5.83 us | - | 20 us |
+| Supply current with AVDD first and with DVDD first, PD held (own row) | - | 0.117 uA | 0.438 uA | 1 uA |
+| Largest VOUT while the supplies come up in either order (own row) | - | 6.43 mV | 4.07 mV | 10 mV |
 | Buffer follower error from its own end-point line (own row) | 0.0049 LSB | 0.0010 LSB | 0.014 LSB | 0.1 LSB |
-| Output error at code 512, standard deviation over 30 mismatch samples (own row) | 0.67 mV | - | - | 1.5 mV |
-| Output noise, 10 Hz to 1 MHz at code 512, from .noise (model, own row) | 46.8 uV | - | - | 67 uV |
+| Output error at code 512, standard deviation over 30 mismatch samples (own row) | 1.01 mV | - | - | 1.5 mV |
+| Output noise, 10 Hz to 1 MHz at code 512, from .noise (model, own row) | 45.0 uV | - | - | 67 uV |
 | Level shifter and driver delay, worst edge (own row) | 2.27 ns | 2.73 ns | 1.99 ns | 20 ns |
 | PD to PD_AV through the power-down shifter, worst edge (own row) | 1.69 ns | 1.86 ns | 1.56 ns | 20 ns |
 | Largest resistance of the drawn VREF and AVSS buses (own row) | 1.30 Ohm | - | - | 2 Ohm |
+| Largest resistance between two terminals of one drawn ladder net that carries its current (own row) | 65.2 Ohm | - | - | 75 Ohm |
 | Model INL against transistor INL, largest difference over every code (model) | 0.0021 LSB | - | - | 0.25 LSB |
 | The same, held to 0.02 LSB so that a model without its ladder fails (model, own row) | 0.0021 LSB | - | - | 0.02 LSB |
 | Model Monte Carlo yield of INL within 1 LSB, 10,000 seeds (model, stretch) | 100 % | - | - | recorded |
-| Output noise, 10 Hz to 1 MHz, from .noise (model, stretch) | 46.8 uV | - | - | recorded |
+| Output noise, 10 Hz to 1 MHz, from .noise (model, stretch) | 45.0 uV | - | - | recorded |
 
 The logic's rows are judged once, since no process corner applies to them (see The logic below).
 
@@ -112,19 +114,23 @@ wake-up deck by hand on top of revision c4586a6 with this sequence, with no over
 The RC filter smooths the code steps but does not remove the glitch of a carry. The carry benches walk a carry
 to every bit from 1 to 9, up and down, each from and to a settled level, and take the largest excursion outside
 the band of the two levels, and its area in nV s. The delay lines of the thermometer legs bring the major carries
-from 6 to 8.5 LSB down to about 1 to 2 LSB. The worst carries are 767 to 768 at tt (1.87 LSB, 0.29 nV s), 768 to
-767 at ss (1.57 LSB, 0.94 nV s) and 575 to 576 at ff (2.57 LSB, 0.46 nV s), and over every carry 527 to 528 (2.84,
-2.36 and 3.41 LSB; 0.84, 0.81 and 0.85 nV s at tt, ss and ff), which dips the wrong way. Its switch gates all
-move within 2 ns, and the dip comes from the drawn ladder's coupling between the legs' middle-node lanes and the
-neighbouring lanes (see `doc/failures.rst`). With the former buffer the same rows read 1.30 to 2.00 and 2.09 to
-3.04 LSB: its slower loop smoothed the two lobes of a carry. Both rows stand in `signoff/pending`.
+from 6 to 8.5 LSB down to about 1 to 2 LSB with the ladder as first drawn. The worst carries are 767 to 768 at tt
+(2.23 LSB, 0.43 nV s) and at ss (1.80 LSB, 0.76 nV s) and 575 to 576 at ff (3.10 LSB, 0.61 nV s), and over every
+carry 527 to 528 (3.18, 2.68 and 3.76 LSB; 0.97, 0.94 and 0.96 nV s at tt, ss and ff), which dips the wrong way.
+Its switch gates all move within 2 ns, and the dip comes from the drawn ladder's coupling between the legs'
+middle-node lanes and the neighbouring lanes (see `doc/failures.rst`). Before the held-on lanes were widened and
+the signal path was drawn, the same rows read 1.87 to 2.57 and 2.36 to 3.41 LSB; in runs of the carry benches by
+hand at tt, the widened lanes alone added 0.34 LSB to each row. Both rows stand in `signoff/pending`.
 
-The offset is untrimmed. Over the 30 mismatch samples, VOUT at code 512 lies 0.29 mV below its ideal level on
-average, with a standard deviation of 0.67 mV (the row offset_sigma) and a range of -1.27 to 1.43 mV; at code 128
-the mean is -0.17 LSB and the standard deviation 0.56 LSB. The former buffer gave 3.4 mV. The output floor at code
-0 is 8.7 mV at tt, 3.9 mV at ss and 16.2 mV at ff, and every code from code 12, 4 and 24 up (14.9, 5.7 and 29.0
-mV) lies within 1 LSB of the end-point line, against 14, 5 and 28 with the former buffer. Across the mismatch
-samples that code lies between 10 and 15.
+The offset is untrimmed. Over the 30 mismatch samples, VOUT at code 512 lies 0.41 mV below its ideal level on
+average, with a standard deviation of 1.01 mV (the row offset_sigma). With the schematic's blocks the same seeds
+gave 0.67 mV, but the drawn blocks hold each device as several fingers, so the same seeds now fall on other draws;
+the buffer's design gives about 0.8 mV for the pair and mirror, and the ladder adds its own part at code 512. The
+former buffer gave 3.4 mV. The output floor at code 0 is 8.7 mV at tt, 3.9 mV at ss and 16.2 mV at ff, and every
+code from code 12, 4 and 25 up (14.9, 5.7 and 30.0 mV) lies within 1 LSB of the end-point line.
+
+The wake-up peak at code 128 reads 0.30 LSB at ss against 0.007 LSB with the buffer's schematic, still well under
+its 1 LSB row. Its cause in the drawn buffer was not traced.
 
 The AVDD rejection is read at 100 kHz, as the specification sets it, near a local peak of the curve (see the
 datasheet's plot): it falls to 62.7 dB near 30 kHz at ss, and below 40 dB above about 630 kHz at every corner, 35
@@ -163,7 +169,8 @@ The sizes follow from three short calculations, each in the schematic's comments
   the NMOS, over A/sqrt(WL), in weak and strong inversion alike. The pair's 900 um2 then gives 0.61 mV of input
   offset sigma, and the mirror's 720 um2 gives 0.42 mV at its own gate, 0.5 mV at the input through its gm, 1.2
   times the pair's: 0.79 mV in all, against the plan's 1.5 mV (pair 1.0, mirror 1.0, tail and second stage 0.5).
-  The static bench's 30 samples give 0.67 mV at code 512 (row offset_sigma, run of 7fa462d).
+  The model's 60 follower samples of the drawn buffer give 0.77 mV, and the static bench's 30 samples of the
+  whole DAC 1.01 mV at code 512, the ladder included (row offset_sigma, run of 3aeff1c).
 - Noise. At W/L 25 and 10 uA the pair runs near weak inversion, gm/Id 12, for 4.4 times the former pair's gm, so
   the thermal noise power of the pair falls by that factor and that of the mirror, referred to the input through
   the pair, by about 11.
@@ -176,8 +183,9 @@ The tail's slew into the Miller capacitor, 5 V/us, stays under that of the pull-
 capacitor, 5.5 V/us, so that stage1 never runs ahead of the output on a rising step. The failed attempts, a body
 on AVDD, a folded first stage, the slews tried and a mirror of 1280 um2, are noted in `doc/failures.rst`. The clamp FET
 was widened from 20 to 30 um, so that the pull-up's current while OUT is clamped gives 3.3 mV at ss, under the
-floor at code 0. The buffer's loop crosses unity at 3.4 to 6.1 MHz over the three output levels and corners of
-the stability bench, against 1.3 to 2.2 MHz before, and the active AVDD current rose from 54.4 to 73.7 uA at tt.
+floor at code 0. The buffer's loop crosses unity at 3.4 to 6.5 MHz over the three output levels and corners of
+the stability bench with the buffer drawn (3.4 to 6.1 MHz on its schematic), against 1.3 to 2.2 MHz with the former
+buffer, and the active AVDD current rose from 54.4 to 73.7 uA at tt.
 
 ## The model
 
@@ -206,40 +214,41 @@ signoff netlist and `spice/cadrung_core.spice`, and fits the model from those ru
 | Largest difference between the model's INL and the transistors' INL, codes 0 to 1023 | 0.0021 LSB at code 7 (row limit 0.25 LSB) |
 | INL of the transistors and of the model, codes 128 to 1023 | 0.1628 and 0.1629 LSB |
 | Monte Carlo yield of INL within 1 LSB, 10,000 seeds | 100 % |
-| Yield within 0.5 LSB | 100 % |
-| Worst INL and DNL over the 10,000 seeds | 0.475 and 0.340 LSB |
-| Output noise, 10 Hz to 1 MHz | 46.8 uV rms |
-| Noise density at 1 kHz | 72.0 nV/rtHz |
+| Yield within 0.5 LSB | 99.99 % |
+| Worst INL and DNL over the 10,000 seeds | 0.505 and 0.370 LSB |
+| Output noise, 10 Hz to 1 MHz | 45.0 uV rms |
+| Noise density at 1 kHz | 70.7 nV/rtHz |
 
-These figures come from the model bench of the `signoff run` on a clean clone of revision 7fa462d. The comparison takes both INLs from the end-point line through codes 128 and 1023 and includes
+These figures come from the model bench of the `signoff run` on a clean clone of revision 3aeff1c. The comparison takes both INLs from the end-point line through codes 128 and 1023 and includes
 the floor at codes 0 to 2. At ss, one `make model CORNER=ss` run at revision daeda7e, with the former buffer, gave an
 agreement of 0.0035 LSB (at code 2), a transistor INL of 0.187 LSB and a yield of 100 %; it was not run again.
 
 Against the 30 transistor samples of the mismatch rows, from the same run, the model's distribution of the largest
-INL agrees in its middle and is a little wider: the transistors' median of 0.215 LSB falls at the 49th percentile
-of the model's 10,000 draws (median 0.218 LSB), and 99.1 % of the draws lie at or below the worst transistor
-sample, 0.386 LSB. The datasheet plots both, in its section "Offset and mismatch".
+INL agrees in its middle and is a little wider: the transistors' median of 0.25 LSB falls at the 63rd percentile
+of the model's 10,000 draws (median 0.224 LSB), and 96.1 % of the draws lie at or below the worst transistor
+sample, 0.36 LSB. The datasheet plots both, in its section "Offset and mismatch".
 
 The noise is an estimate from `.noise`, since ngspice's devices make no noise in transient. The kit gives a
 fully-on nfet_g5v0d10v5 a negative channel noise, so each ladder switch's part is replaced by 4kT times its
-on-resistance through its own cell's transfer (0.52 uV in all), and the channel noise of the other fully-on NFETs,
+on-resistance through its own cell's transfer (0.53 uV in all), and the channel noise of the other fully-on NFETs,
 in the drivers and shifters, is left out and listed in the run's `noise_dropped.txt`. The model's output says
 both, and splits the noise by block of cadrung_core into `noise_blocks.txt`. From the model bench of the same
 run, beside the plan's budget:
 
 | Block | Noise, 10 Hz to 1 MHz, tt | Budget |
 |---|---|---|
-| buffer | 29.1 uV | 45 uV |
-| deglitch filter and ladder, with its switches | 33.7 uV (29.2 and 16.8 uV) | 35 uV |
-| bias | 14.6 uV | 15 uV |
-| all, the row noise_budget | 46.8 uV | 59 uV, row at 67 uV |
+| buffer | 28.8 uV | 45 uV |
+| deglitch filter and ladder, with its switches | 32.1 uV (27.2 and 17.0 uV) | 35 uV |
+| bias | 13.0 uV | 15 uV |
+| all, the row noise_budget | 45.0 uV | 59 uV, row at 67 uV |
 
 The former buffer gave 86.9 uV of 94.1 uV, most of it from its first stage's NMOS mirror load.
 
 The planted fault `tests/faults/buffer_pair_narrow.patch` draws the buffer's input pair 15 um wide in place of 150
-um. In the faults check of the run of 7fa462d it moved the model's noise from 46.8 to 76.6 uV and failed the row
-noise_budget. Its second entry, judged on the follower error row, is not caught: the narrow pair leaves the tail
-enough headroom at 1.2 V in, and the row read 0.0094, 0.018 and 0.022 LSB at tt, ss and ff. That entry stands in
+um, in the schematic and the layout script alike. In the faults check of the run of 3aeff1c it moved the model's
+noise from 45.0 to 77.7 uV and failed the row noise_budget. Its second entry, judged on the follower error row, is
+not caught: the narrow pair leaves the tail enough headroom at 1.2 V in, and the row read 0.014, 0.012 and 0.031
+LSB at tt, ss and ff. That entry stands in
 `signoff/pending`. Against the former buffer, a pair narrowed from 16 to 1.6 um failed the follower row.
 
 ## The logic
@@ -336,7 +345,7 @@ extractions, the mismatch samples included; only the level shifters and drivers 
 
 | Block | Matching | Area | Row on the block alone | tt | ss | ff | Limit |
 |---|---|---|---|---|---|---|---|
-| cadrung_buffer | pair and mirror each a cross quad of eight fingers a device with a dummy at each row end, the current sources in one row, C1 and R1 away from the pair | 46,603 um2 | phase margin as a follower into 5 pF, INP through the filter | 84.9 deg | 91.9 deg | 79.9 deg | at least 50 deg |
+| cadrung_buffer | pair and mirror each a cross quad of eight fingers a device with a dummy at each row end, the current sources in one row, C1 and R1 away from the pair | 46,789 um2 | phase margin as a follower into 5 pF, INP through the filter | 83.7 deg | 90.6 deg | 78.7 deg | at least 50 deg |
 | cadrung_bias | M5 centred among the eight units of its K device, R1 one strip, the start-up branch beside them | 15,356 um2 | start-up from EN to half the 2 uA design current | 0.23 us | 0.26 us | 0.19 us | at most 5 us |
 | cadrung_deglitch | four resistor strips and four MIM squares, each in one orientation, bottom plates on AVSS | 5,724 um2 | corner frequency through the ladder's 25 kOhm | 801 kHz | 668 kHz | 984 kHz | 557 to 1035 kHz |
 | cadrung_hold | twenty resistor strips and four MIM squares, each in one orientation, bottom plates on AVSS | 11,757 um2 | corner frequency from AVDD to ON with 1.4 pF of gates | 13.7 kHz | 11.8 kHz | 16.5 kHz | 10.5 to 19.5 kHz |
@@ -344,7 +353,7 @@ extractions, the mismatch samples included; only the level shifters and drivers 
 | | | | leakage, gate at AVSS and VOUT at 1.2 V | - | - | 0.64 nA | at most 1 nA |
 
 The figures come from the `signoff run` of each block's configuration (`signoff/cadrung_NAME.toml`) on a clean
-clone of revision bed213e. The buffer's and the bias's rows are locked; the filters' and the clamp's are the
+clone of revision 3aeff1c. The buffer's and the bias's rows are locked; the filters' and the clamp's are the
 project's own, in limits files of their own with the lock's three corners. A filter's band is 30 % either side of
 its design value (796 kHz, and 15 kHz for the ON line), since the kit's resistor and capacitor corners alone move
 RC by about 25 %. The clamp's limit follows from holding VOUT within 10 mV of AVSS against the buffer's pull-up,
