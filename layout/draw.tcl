@@ -243,7 +243,6 @@ proc block {name ports} {
         }
         set group_left ""
         set last_right ""
-        set previous ""
         foreach entry $placed {
             lassign $entry item x width height taps
             set kind [lindex $item 0]

@@ -57,7 +57,8 @@ LSB of that line.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration, as `make check` starts them, on a clean
-clone of revision 3aeff1c, with the datasheet written from the same runs. The ladder, the buffer, the bias, the
+clone of revision 3aeff1c. The whole CI run of 5d57d58, whose circuits are those of 3aeff1c, gave the same
+figure for every row, and the datasheet is written from its runs. The ladder, the buffer, the bias, the
 deglitch filter, the ON-line filter and the clamp are their extracted layouts (Magic, capacitance only) in every
 bench, the mismatch samples included. The level shifters and drivers are schematics, with junction areas and
 estimated wire loads, and the logic runs as synthesised kit cells. The corners are tt (3.3 V, 27 C), ss (3.0 V,
@@ -380,41 +381,47 @@ The pictures are drawn from the GDS by `layout/plot_layout.py` at 2.7 pixels per
 ## Simulation time
 
 Each bench prints its CPU time at the end of its log, beside the budget of the plan for that bench. The figures
-below are from one whole CI run, `.ci/run` on a clean clone of revision 7f9c525 with an empty HOME, on 8 cores with
+below are from one whole CI run, `.ci/run` on a clean clone of revision 5d57d58 with an empty HOME, on 8 cores with
 nothing else running. The static bench steps the code once a second in a transient, because under the HSPICE
 compatibility mode that `signoff` sets for ngspice, a DC sweep solves every point from a cold start. Every
 transient bench runs its own wake-up of 6.5 us from PD release, with the 4 MHz clock, and takes its final values
 from the first window after READY in which VOUT has settled; the benches of code steps stop CLK after READY.
 
-| Bench | CPU in CI at its slowest corner | Other corners | Bench's own budget |
-|---|---|---|---|
-| static | 228 s at ff | 39 s at tt, 49 s at ss, 23 to 83 s a mismatch sample | 60 s |
-| function | 275 s at ss | 217 and 227 s | 240 s |
-| carry | 319 s at ss | 308 and 284 s | 600 s |
-| carry_low | 304 s at tt | 284 and 239 s | 600 s |
-| wakeup | 224 s at tt | 203 and 191 s | 180 s |
-| wakeup_ramp | 273 s at ss | - | 180 s |
-| settling | 330 s at tt | 329 and 325 s | 180 s |
-| spur | 502 s at ss | 462 and 462 s | 180 s |
-| active | 161 s at tt | - | 180 s |
-| powerdown | 115 s at ff | - | 180 s |
-| sequencing | 64 s at ff | 57 s at ss | 60 s |
-| shifter | 25 s at tt | 24 and 22 s | 60 s |
-| stability, psrr, startup, follower | under 5 s | under 5 s | 20 to 60 s |
-| model | 37 s of ngspice analysis and 33 s in Python, at tt | - | 5 min |
-| logic, flow | 68 s of place and route | - | 10 min |
+| Bench | CPU in CI at its slowest corner | Other corners | In the CI of 7f9c525, schematic blocks | Bench's own budget |
+|---|---|---|---|---|
+| static | 258 s at ff | 43 s at tt, 39 s at ss, 30 to 116 s a mismatch sample | 228 s at ff | 60 s |
+| function | 276 s at ss | 238 and 234 s | 275 s at ss | 240 s |
+| carry | 367 s at ss | 341 and 317 s | 319 s at ss | 600 s |
+| carry_low | 343 s at ff | 342 and 341 s | 304 s at tt | 600 s |
+| wakeup | 228 s at tt | 227 and 207 s | 224 s at tt | 180 s |
+| wakeup_ramp | 352 s at ss | - | 273 s at ss | 180 s |
+| settling | 351 s at tt | 347 and 319 s | 330 s at tt | 180 s |
+| spur | 608 s at ss | 599 and 571 s | 502 s at ss | 180 s |
+| active | 194 s at tt | - | 161 s at tt | 180 s |
+| powerdown | 139 s at ff | - | 115 s at ff | 180 s |
+| sequencing | 92 s at ff | 74 s at ss | 64 s at ff | 60 s |
+| shifter | 23 s at ss | 22 and 22 s | 25 s at tt | 60 s |
+| stability, psrr, startup, follower | under 10 s | under 10 s | under 5 s | 20 to 60 s |
+| model | 254 s of ngspice analysis and 34 s in Python, at tt | - | 37 s and 33 s | 5 min |
+| logic, flow | 62 s of place and route | - | 68 s | 10 min |
 
-That run took 1366 s from start to end, with 128 minutes of CPU in the cadrung configuration's simulations, and
-passed. It meets the plan's 25 minutes for the whole CI and its 10 minutes of CPU for a single run, which the
-spur run at ss had passed by 62 s in the CI run of 5cf5a6d (1513 s, 159 minutes of CPU). Against that run, every
-transient bench took less CPU, which may come partly from the redesigned buffer and partly from the machine: the
-same bench's CPU time moved by up to 30 % between clean runs of the same revision on this machine (the clean-clone
-signoff runs of 6d86125 and 3732443), so a later run may again come near the 25 minutes. The CI run of 3449235,
-with the 13.5 us wake-up and a fixed wait of 10 us after READY, took 1958 s. The spur bench costs more than the
-others for the same run length because the DVDD ripple and the clock drive the package model of the grounds at
-every edge. At ff the static bench stays over its budget, because ngspice rejects the step into about 250 of the
-codes and recovers through short steps (budget:static_ff in `signoff/pending`). Every bench runs slower in CI than
-alone, since eight simulations share the machine.
+That run took 1855 s from start to end, with 147 minutes of CPU in the cadrung configuration's simulations, and
+passed. The CI run of 7f9c525, before the signal path was drawn, took 1366 s with 128 minutes. The five new
+configurations take 12 to 34 s each (DRC, LVS, extraction and their rows, the faults included) and end within
+the first 70 s of `make check`, beside the ladder's and the whole DAC's, so they add almost no wall time of their
+own. The time goes into the whole DAC's benches, which now simulate the drawn blocks finger by finger: the
+buffer's extraction holds 115 transistors where its schematic has 17, since each finger and each copy of a unit
+is its own device. Against the CI of 7f9c525 the transient benches took 0 to 44 % more CPU at their slowest
+corner, most of them 13 to 29 %, and the model's mismatch deck, which holds 60 copies of the bias, buffer and
+clamp in one netlist, took 196 s of analysis in place of 11 s. The spur run at ss passed the plan's 10 minutes of
+CPU for a single run by 8 s, and the whole CI passed the plan's 25 minutes; both stand in `signoff/pending`
+(budget:ci). The same
+configurations, run side by side on a clean clone of 3aeff1c without pytest, took 1430 s, and earlier clean runs
+of one revision on this machine differed by up to 30 % in CPU time (the clean-clone signoff runs of 6d86125 and
+3732443). The spur bench costs more than the others for the same run length because the DVDD ripple and the clock
+drive the package model of the grounds at every edge. At ff the static bench stays over its budget, because
+ngspice rejects the step into about 250 of the codes and recovers through short steps (budget:static_ff in
+`signoff/pending`). Every bench runs slower in CI than alone, since eight simulations share the machine.
 
 No solver setting of any bench was changed to save time. These were tried, each by `signoff sim` at one or two
 corners, the spur trials on top of revision 3732443 and the others during the change that became 1d0acca, and
