@@ -186,8 +186,7 @@ def bus_resistance(gds_path, net, metal="met2", sheet=0.125, pixel=0.25):
     for pair in layers["cuts"]:
         cuts += region(pair)
     cuts = cuts.interacting(bus).not_interacting(port)
-    taps = cuts.sized(int(0.3 / layout.dbu)).merged().sized(-int(0.3 / layout.dbu))
-    tap_boxes = [polygon.bbox() for polygon in taps.each()]
+    tap_boxes = via_groups(cuts, layout.dbu)
     if not tap_boxes:
         raise BusError(f"{gds_path}: nothing lands on the {net} bus")
 
@@ -225,6 +224,25 @@ def bus_resistance(gds_path, net, metal="met2", sheet=0.125, pixel=0.25):
     return sheet * max(squares), len(tap_boxes)
 
 
+def via_groups(cuts, dbu, reach=0.3):
+    """One box for each via, joining the cuts of an array that lie within reach um of each other."""
+    grow = int(reach / dbu)
+    return [polygon.bbox() for polygon in cuts.sized(grow).merged().sized(-grow).each()]
+
+
+def subckt_ports(netlist_path, cell):
+    """Port names of a subcircuit, in order, from a SPICE netlist."""
+    try:
+        with open(netlist_path) as handle:
+            lines = handle.read().replace("\n+", " ").splitlines()
+    except OSError as error:
+        raise BusError(f"cannot read netlist {netlist_path}: {error.strerror}") from None
+    header = [line.split() for line in lines if line.lower().startswith(f".subckt {cell} ")]
+    if not header:
+        raise BusError(f"{netlist_path}: no .subckt {cell}")
+    return header[0][2:], lines
+
+
 def narrowest_width(region):
     """Smallest side of the boxes that make up a Manhattan region, in database units."""
     smallest = None
@@ -237,16 +255,8 @@ def narrowest_width(region):
 
 def bus_capacitance(netlist_path, nets, cell="cadrung_ladder"):
     """Total extracted capacitance in F on each bus net, which must be a port of cell."""
-    try:
-        with open(netlist_path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BusError(f"cannot read netlist {netlist_path}: {error.strerror}") from None
-    lines = text.replace("\n+", " ").splitlines()
-    header = [line.split() for line in lines if line.lower().startswith(f".subckt {cell} ")]
-    if not header:
-        raise BusError(f"{netlist_path}: no .subckt {cell}")
-    missing = [net for net in nets if net not in header[0][2:]]
+    ports, lines = subckt_ports(netlist_path, cell)
+    missing = [net for net in nets if net not in ports]
     if missing:
         raise BusError(f"{netlist_path}: {cell} has no port {', '.join(missing)}")
 

@@ -14,12 +14,10 @@ import numpy  # noqa: E402
 from cadrung import bus  # noqa: E402
 
 # Metals that the ladder wires on, each with the cuts below and above it
-LAYERS = {
-    "met2": {"drawing": (69, 20), "label": (69, 5), "below": (68, 44), "above": (69, 44)},
-    "met3": {"drawing": (70, 20), "label": (70, 5), "below": (69, 44), "above": (70, 44)},
-}
+LAYERS = {metal: {"drawing": bus.METALS[metal]["drawing"], "label": bus.METALS[metal]["label"],
+                  "below": bus.METALS[metal]["cuts"][0], "above": bus.METALS[metal]["cuts"][1]}
+          for metal in ("met2", "met3")}
 GATE_LABEL = re.compile(r"^(ON|[SB][RG]_\d+)$")
-GROUP = 0.3
 
 
 class WiringError(ValueError):
@@ -66,12 +64,6 @@ def read_layers(gds_path):
                 labels[metal].append((shape.text.string, point))
             shapes.next()
     return layout.dbu, regions, labels
-
-
-def groups(cuts, dbu):
-    """One box for each cluster of cuts, as the bus reader groups a via's cut array."""
-    grow = int(GROUP / dbu)
-    return [polygon.bbox() for polygon in cuts.sized(grow).merged().sized(-grow).each()]
 
 
 def shape_resistances(polygon, nodes, dbu, sheet, pixel=0.25):
@@ -131,11 +123,10 @@ def net_resistances(gds_path, sheets):
         return node_index[key]
 
     # Gather each metal polygon's nodes: cuts below and above, and port labels
-    via2 = groups(regions[LAYERS["met2"]["above"]], dbu)
     shape_count = 0
     for metal, layers in LAYERS.items():
-        below = groups(regions[layers["below"]], dbu)
-        above = groups(regions[layers["above"]], dbu)
+        below = bus.via_groups(regions[layers["below"]], dbu)
+        above = bus.via_groups(regions[layers["above"]], dbu)
         for polygon in regions[metal].each():
             shape = db.Region(polygon)
             members = []
@@ -200,19 +191,12 @@ def net_resistances(gds_path, sheets):
 
 
 def check_ports(netlist_path, labels, cell="cadrung_ladder"):
-    """Refuse a layout whose labels are not all ports of the extracted cell."""
-    try:
-        with open(netlist_path) as handle:
-            lines = handle.read().replace("\n+", " ").splitlines()
-    except OSError as error:
-        raise WiringError(f"cannot read netlist {netlist_path}: {error.strerror}") from None
-    header = [line.split() for line in lines if line.lower().startswith(f".subckt {cell} ")]
-    if not header:
-        raise WiringError(f"{netlist_path}: no .subckt {cell}")
-    missing = sorted(set(labels) - set(header[0][2:]))
+    """Refuse a layout whose labels are not all ports of the extracted cell, and count the ports."""
+    ports, _ = bus.subckt_ports(netlist_path, cell)
+    missing = sorted(set(labels) - set(ports))
     if missing:
         raise WiringError(f"{netlist_path}: {cell} has no port {', '.join(missing)}")
-    return len(header[0]) - 2
+    return len(ports)
 
 
 def shortest(edges, source):
