@@ -417,7 +417,8 @@ clamp in one netlist, took 196 s of analysis in place of 11 s. The spur run at s
 CPU for a single run by 8 s, and the whole CI passed the plan's 25 minutes; both stand in `signoff/pending`
 (budget:ci). The same
 configurations, run side by side on a clean clone of 3aeff1c without pytest, took 1430 s, and a second CI, of
-0bcfda3 with the same circuits and other runs sharing the machine for part of it, took 2148 s. Earlier clean runs
+0bcfda3 with the same circuits and other runs sharing the machine for part of it, took 2148 s, and a third, of
+865012c with nothing else running, 2334 s with 188 minutes of CPU (the spur run at tt 708 s). Earlier clean runs
 of one revision on this machine differed by up to 30 % in CPU time (the clean-clone signoff runs of 6d86125 and
 3732443). The spur bench costs more than the others for the same run length because the DVDD ripple and the clock
 drive the package model of the grounds at every edge. At ff the static bench stays over its budget, because
