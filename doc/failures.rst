@@ -418,3 +418,15 @@ brought the figure to 2.3 mV, and the other four drawn blocks moved it by under 
 channels now run OUT, AVSS and the first stage's nets at their lowest tracks, away from ENB. OUT keeps 4.6 fF to
 ENB and comp 0.4 fF, against 19 and 9 fF before, and runs of the sequencing bench by hand read 6.4 mV at ss and
 4.1 mV at ff. The rest of the gap to the schematic was not traced.
+
+Widened ladder lanes raise the carries
+--------------------------------------
+
+The held-on cells' long metal3 lanes were widened from 0.42 to 1 um, and the channel tracks from 0.5 to 1 um,
+to bring the worst ladder net from 100.5 to 48 Ohm. In runs of the carry and carry_low benches by hand at tt,
+with the drawn signal path in place, the two rows read 1.89 and 2.84 LSB with neither change, 2.23 and 3.18 LSB
+with the wider lanes alone, 2.20 and 3.20 LSB with the wider tracks alone, and 2.59 and 3.54 LSB with both.
+Each adds capacitance on the middle and binary nodes, which shifts the legs' timing against the thermometer
+delay lines. Only the wider lanes were kept, for 65.2 Ohm (row ``ladder_wiring``). An order of the cells found
+against a full 1 % bow as well as the slope, which kept every leg centred, read 4.31 LSB on carry_low at tt with
+both changes, against 3.54 LSB for the drawn order, and was not kept either.

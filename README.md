@@ -326,7 +326,7 @@ metal2 tracks and metal3 lanes at the high-corner sheet resistances and leaves o
 draws no current. Each held-on cell takes its middle node, or a binary node, down a metal3 lane about 470 um long
 to the tracks below the array. These lanes are 1 um wide where the column leaves room, which brought the worst
 net from 100.5 to 65.2 Ohm; in a leg of 196 kOhm that is under 0.04 %. The widening adds capacitance on the
-middle and binary nodes and raised the carry glitches (see the Carry glitch section of the design failures notes).
+middle and binary nodes and raised the carry glitches (see the design failures note "Widened ladder lanes raise the carries").
 
 The placement search orders the cells against both a linear gradient and a bow. A second search that weights
 the bow at the full 1 % found an order that keeps every thermometer leg centred and gives 0.074 and 0.118 LSB
