@@ -285,6 +285,11 @@ README's results table.
        ``make layout`` extracts the ladder and every drawn block.
      - ``ladder_wiring`` row, 65.2 Ohm against 100.5 Ohm before; bow 0.186 LSB of INL and 0.271 LSB of DNL,
        printed
+   * - At code 1023 and ss VOUT peaks 27.3 LSB above final in the wake-up, where the documents claimed a small
+       step's overshoot at every code.
+     - minor
+     - Documents corrected, circuit unchanged.
+     - ``wakeup`` bench at ss, by hand; no row
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -430,3 +430,17 @@ Each adds capacitance on the middle and binary nodes, which shifts the legs' tim
 delay lines. Only the wider lanes were kept, for 65.2 Ohm (row ``ladder_wiring``). An order of the cells found
 against a full 1 % bow as well as the slope, which kept every leg centred, read 4.31 LSB on carry_low at tt with
 both changes, against 3.54 LSB for the drawn order, and was not kept either.
+
+Wake-up overshoot at high codes
+-------------------------------
+
+The README and the datasheet said that at the clamp release VOUT passes its level by no more than the overshoot
+of a small step. That came from wake-up runs of the former buffer, and the wake-up peak rows read codes 0 and
+128 alone. In one run of the wakeup bench at ss through ``signoff sim`` at revision b486eb1, with the present
+buffer at code 1023, VOUT peaks 27.3 LSB above its final level 1.1 us after the release. In a second run of the
+same deck, from a scratch copy that also saved the inner nodes, VIN peaked 40.7 LSB above its final level 0.94 us
+after the release while LOUT peaked 10.9 LSB above its own, and the pair's tail rose from 1.3 to 2.5 V as the
+output came up. VOUT follows VIN to its peak, 2.2 LSB below it, so the kick enters at the filter's output as the
+buffer leaves its clamped state and is not the loop's overshoot. The wake-up row still holds (5.83 us), and VOUT
+is 0.12 LSB from its final level when READY rises. The documents now give the overshoot at high codes. The
+circuit is unchanged, and no row holds the peak above code 128.

@@ -31,10 +31,10 @@ of the binary section takes to reach the output node, so the major carries give 
 | AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply and ground |
 | DVDD, DVSS | supply | 1.62 to 1.98 V | logic supply and ground |
 | VREF | input | 1.2 V | ladder reference |
-| VOUT | output | 0 to 1.2 V, within 1 LSB of the line from code 24 (29 mV) up | buffered output, 5 pF load, held at AVSS in power-down |
+| VOUT | output | 0 to 1.2 V, within 1 LSB of the end-point line from each corner's first usable code up (25 at ff, see the datasheet's section Linearity), higher at other crossings of supply, temperature and process | buffered output, 5 pF load, held at AVSS in power-down |
 | CODE[9:0] | input | DVDD | straight binary code |
 | PD | input | DVDD | power-down, active high, asynchronous |
-| CLK | input | DVDD | 4 MHz wake-up clock, may run in power-down |
+| CLK | input | DVDD | 4 MHz wake-up clock with 2 ns edges, may run in power-down (see Results) |
 | READY | output | DVDD | high once the wake-up sequence has ended |
 
 Hold PD high until both supplies are within range. After PD falls, the logic enables the bias after 2 CLK cycles,
@@ -43,16 +43,22 @@ the buffer 4 cycles later, releases the output clamp and applies CODE 10 cycles 
 by the slow corner: at ss the bias is within 1 % of its current 1 us after its enable, the buffer's first stage
 is within 20 mV of its clamped rest 2.5 us after its enable, and codes 1, 64, 300 and 1023 are within 1 LSB of
 their final levels 2.1 us after the release (runs of the wake-up deck at ss and ff at those codes, by hand, on
-top of revision c4586a6 with this sequence). Those readings were taken with the former buffer and were not taken
-again with the present one; the wake-up rows below hold at every corner with it. CLK may stop once READY is high.
+top of revision c4586a6 with this sequence). Those readings were taken with the former buffer. Of them only code
+1023 at ss was read again with the present one, within 1 LSB 2.0 us after the release (the run named below), and
+the wake-up rows below hold at every corner with it. CLK may stop once READY is high.
 
 While the clamp holds VOUT at AVSS, the buffer is already enabled with its output stage held on, so at the
-release VOUT rises from AVSS towards the code's level and passes it by no more than the overshoot of a small
-step (0.007 LSB at code 128 and ss). At code 0, the start of a regulator's soft-start, VOUT rises from 0 V to its
-floor and stays below its final level throughout the wake-up. The output cannot go lower than the buffer's floor
-at code 0 (8.7 mV at tt, 3.9 mV at ss, 16.2 mV at ff), so the lowest codes lie several LSB above the line through
-codes 128 and 1023. From code 12, 4 and 24 up at tt, ss and ff (14.9, 5.7 and 29.0 mV), every code lies within 1
-LSB of that line.
+release VOUT rises from AVSS towards the code's level. At low codes it passes that level by no more than the
+overshoot of a small step (0.30 LSB at code 128 and ss, in the results below). At high codes it overshoots by far
+more than 1 LSB before it settles. At code 1023 and ss, VOUT rises at about 2.2 V/us, peaks 27.3 LSB (32.0 mV)
+above its final level 1.1 us after the release, and lies 0.12 LSB from it when READY rises (one run of the
+`wakeup` bench at ss by `signoff sim`, at revision b486eb1, whose circuits are those of 3aeff1c). The kick enters
+at the deglitch filter's output as the buffer leaves its clamped state (see the design failures note "Wake-up
+overshoot at high codes"). At code 0, the start of a regulator's soft-start, VOUT rises from 0 V to its floor and
+stays below its final level throughout the wake-up. The output cannot go lower than the buffer's floor at code 0
+(8.7 mV at tt, 3.9 mV at ss, 16.2 mV at ff), so the lowest codes lie several LSB above the line through codes 128
+and 1023. From code 12, 4 and 25 up at tt, ss and ff (14.9, 5.7 and 30.0 mV), every code lies within 1 LSB of
+that line. The first such code is higher at other crossings of supply, temperature and process.
 
 ## Results
 
@@ -84,14 +90,14 @@ rows of each drawn block alone are in The drawn signal path below.
 | AVDD rejection at 100 kHz, midscale | 67.9 dB | 67.2 dB | 68.2 dB | 40 dB |
 | Spur at code 512 under 100 mV of 1 MHz DVDD ripple | 0.0029 LSB | 0.0347 LSB | 0.0026 LSB | 0.5 LSB |
 | Active AVDD current | 73.7 uA | - | - | 200 uA |
-| Power-down current of AVDD, DVDD and VREF | - | - | 0.410 uA | 1 uA |
+| Power-down current of AVDD, DVDD and VREF, CLK running with 2 ns edges | - | - | 0.410 uA | 1 uA |
 | Wake-up within 8 us, the shortened sequence (own row) | 4.64 us | 5.83 us | 4.80 us | 8 us |
 | Peak of VOUT above its settled level in the wake-up at code 0, loop open (own row) | -0.03 LSB | -0.08 LSB | -0.01 LSB | 1 LSB |
 | Peak of VOUT above its settled level in the wake-up at code 128, loop closed (own row) | 0.001 LSB | 0.299 LSB | 0.001 LSB | 1 LSB |
 | Glitch of the carries to bits 6 to 9, up and down, outside the band of the two levels (own row) | 2.23 LSB, unmet | 1.80 LSB, unmet | 3.10 LSB, unmet | 1 LSB |
 | Glitch of the carries to bits 1 to 5, up and down (own row) | 3.18 LSB, unmet | 2.68 LSB, unmet | 3.76 LSB, unmet | 1 LSB |
 | Wake-up with PD released as AVDD reaches 3.0 V (own row) | - | 5.83 us | - | 20 us |
-| Supply current with AVDD first and with DVDD first, PD held (own row) | - | 0.117 uA | 0.438 uA | 1 uA |
+| Supply current with AVDD first and with DVDD first, PD held, CLK running with 2 ns edges in the second (own row) | - | 0.117 uA | 0.438 uA | 1 uA |
 | Largest VOUT while the supplies come up in either order (own row) | - | 6.43 mV | 4.07 mV | 10 mV |
 | Buffer follower error from its own end-point line (own row) | 0.0049 LSB | 0.0010 LSB | 0.014 LSB | 0.1 LSB |
 | Output error at code 512, standard deviation over 30 mismatch samples (own row) | 1.01 mV | - | - | 1.5 mV |
@@ -109,8 +115,8 @@ The logic's rows are judged once, since no process corner applies to them (see T
 
 A negative wake-up peak means that VOUT never passes its settled level. At code 0 the loop is open, since the
 output sits on the buffer's floor, and VOUT rises to the floor from below; at code 128 the loop is closed and the
-peak is the ordinary overshoot of a small step. Codes 1, 64, 300 and 1023 were read at ss and ff in runs of the
-wake-up deck by hand on top of revision c4586a6 with this sequence, with no overshoot above 0.12 LSB.
+peak is the ordinary overshoot of a small step. Neither row covers the high codes, where the wake-up overshoots
+by far more (see Ports above).
 
 The RC filter smooths the code steps but does not remove the glitch of a carry. The carry benches walk a carry
 to every bit from 1 to 9, up and down, each from and to a settled level, and take the largest excursion outside
@@ -127,8 +133,7 @@ The offset is untrimmed. Over the 30 mismatch samples, VOUT at code 512 lies 0.4
 average, with a standard deviation of 1.01 mV (the row offset_sigma). With the schematic's blocks the same seeds
 gave 0.67 mV, but the drawn blocks hold each device as several fingers, so the same seeds now fall on other draws;
 the buffer's design gives about 0.8 mV for the pair and mirror, and the ladder adds its own part at code 512. The
-former buffer gave 3.4 mV. The output floor at code 0 is 8.7 mV at tt, 3.9 mV at ss and 16.2 mV at ff, and every
-code from code 12, 4 and 25 up (14.9, 5.7 and 30.0 mV) lies within 1 LSB of the end-point line.
+former buffer gave 3.4 mV. The output floor and the first usable code of each corner are given under Ports above.
 
 The wake-up peak at code 128 reads 0.30 LSB at ss against 0.007 LSB with the buffer's schematic, still well under
 its 1 LSB row. Its cause in the drawn buffer was not traced.
@@ -145,6 +150,16 @@ The spur bench returns AVSS and DVSS through 1 nH and 0.2 Ohm each to one board 
 substrate between them, and takes the slow drift of the output out before it reads the 1 MHz part. The
 sequencing bench raises AVDD with DVDD, PD and CLK at 0 V, then DVDD with PD high and CLK running before AVDD,
 and holds every leg at AVSS and the clamp on in both.
+
+Nearly all of the power-down current is drawn by the logic as CLK switches it while PD is high, and it grows with
+the clock's edge time, because the cells that CLK drives conduct from DVDD to DVSS through each edge. The figures
+above hold for the benches' clock, 4 MHz with 2 ns rise and fall times through 10 Ohm. In one run of the
+`powerdown` bench at ff by `signoff sim` at revision b486eb1, DVDD drew 0.393 uA of the 0.410 uA, AVDD 0.010 uA
+and VREF 0.008 uA. Three more such runs, each from a scratch copy of that revision with only the benches' clock
+changed, gave 0.806 uA with 5 ns edges, 1.482 uA with 10 ns edges, over the specification's 1 uA, and 0.023 uA
+with CLK held at 0 V. Keep the edges near 2 ns while CLK runs in power-down, or stop CLK while PD is high, which
+removes this part. The DVDD-first case of the sequencing row runs CLK with PD high, so its current follows the
+same law.
 
 A few behaviours were read from runs by hand at tt and ss, with the ladder's schematic and the former buffer, and were
 not read again; they need no row. The ON line, which holds the ladder's

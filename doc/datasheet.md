@@ -28,7 +28,7 @@ code and runs the wake-up sequence. Everything analog runs on AVDD in g5v0d10v5 
 | VOUT | output | 0 to 1.2 V | buffered output, 5 pF load, held at AVSS in power-down |
 | CODE[9:0] | input | DVDD | straight binary code |
 | PD | input | DVDD | power-down, active high, asynchronous |
-| CLK | input | DVDD | 4 MHz wake-up clock, may run in power-down |
+| CLK | input | DVDD | 4 MHz wake-up clock with 2 ns edges, may run in power-down |
 | READY | output | DVDD | high once the wake-up sequence has ended |
 
 ## Operating conditions
@@ -40,10 +40,14 @@ code and runs the wake-up sequence. Everything analog runs on AVDD in g5v0d10v5 
 | VREF | 1.2 V |
 | Temperature | -40 to 85 C |
 | Load on VOUT | 5 pF |
-| CLK | 4 MHz |
+| CLK | 4 MHz, 2 ns rise and fall |
 
 The results are judged at three corners: tt (AVDD 3.3 V, DVDD 1.8 V, 27 C), ss (3.0 V, 1.62 V, -40 C, high
 resistors and capacitors) and ff (3.6 V, 1.98 V, 85 C, low resistors and capacitors).
+
+CLK may run while PD is high, and nearly all of the power-down current is then drawn by the logic through each
+CLK edge. The current grows with the edge time, and with edges several times slower than 2 ns it exceeds the
+specification's 1 uA at ff and 85 C. Stopping CLK while PD is high removes this part of the current.
 
 ## Power-up
 
@@ -51,12 +55,13 @@ You must hold PD high until both AVDD and DVDD are within range. The supplies ma
 is high. After PD falls, the logic enables the bias after 2 CLK cycles and the buffer 4 cycles later, releases the
 output clamp and applies CODE 10 cycles after that, and raises READY 10 cycles later, 6.5 us in all at 4 MHz. The
 sequence counts from the first CLK edge after PD falls, so a stopped clock holds it. While READY is low, VOUT rises
-from AVSS towards the code's level and does not pass it by more than the overshoot of a small step. By READY, VOUT
-lies within 1 LSB of its final level at every code. CLK may stop once READY is high.
+from AVSS towards the code's level. At low codes it passes that level by no more than the overshoot of a small
+step. At high codes it overshoots by far more than 1 LSB before it settles, at code 1023 at the slow corner for
+one. By READY, VOUT lies within 1 LSB of its final level at every code. CLK may stop once READY is high.
 
 ## Results
 
-Every figure of `signoff/cadrung.toml` comes from the runs in `build/signoff/cadrung`, and every figure of `signoff/cadrung_ladder.toml` from `build/signoff/cadrung_ladder`. The Bench column names the bench, and each corner's column names its corner. The ladder is its extracted layout in every bench of the cadrung configuration, the mismatch samples included, and every other block is its schematic. A dash marks a corner that the row is not judged at. A row that is unmet says so, with its entry in `signoff/pending`. A negative peak of VOUT in the wake-up at code 0 means that VOUT stays below its final level throughout the wake-up.
+Every figure of `signoff/cadrung.toml` comes from the runs in `build/signoff/cadrung`, and every figure of `signoff/cadrung_ladder.toml` from `build/signoff/cadrung_ladder`. The Bench column names the bench, and each corner's column names its corner. The ladder is its extracted layout in every bench of the cadrung configuration, the mismatch samples included, and every other block is its schematic. The power-down and sequencing current rows hold for CLK at 4 MHz with 2 ns edges. A dash marks a corner that the row is not judged at. A row that is unmet says so, with its entry in `signoff/pending`. A negative peak of VOUT in the wake-up at code 0 means that VOUT stays below its final level throughout the wake-up.
 
 | Row | tt | ss | ff | Limit | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -113,7 +118,7 @@ Every figure of `signoff/cadrung.toml` comes from the runs in `build/signoff/cad
 
 The transfer, INL and DNL come from the static bench's sweep of every code (build/signoff/cadrung, bench static, tt; build/signoff/cadrung, bench static, ss; build/signoff/cadrung, bench static, ff). INL is taken from the end-point line through codes 128 and 1023.
 
-The buffer cannot drive VOUT below its floor at code 0, so the lowest codes lie above that line. You can use every code from the first usable code up, where every code lies within 1 LSB of the line.
+The buffer cannot drive VOUT below its floor at code 0, so the lowest codes lie above that line. You can use every code from the first usable code up, where every code lies within 1 LSB of the line. The first usable code is higher at other crossings of supply, temperature and process.
 
 | Corner | Floor at code 0 | First usable code | Its level |
 |---|---|---|---|
